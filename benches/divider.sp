@@ -1,0 +1,135 @@
+TSPC divide-by-eight testbench
+* ============================================================================
+* divider.sp   Divide-by-eight function, current and clock load
+* ============================================================================
+
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param fclk     = 450e6
+.param duty     = 0.5
+.param tper     = {1/fclk}
+.param tedge    = 60p
+.param ten_on   = 10n
+.param ten_off  = 140n
+.param tclk_off = {1n + (floor(139n/tper) + 0.75)*tper}
+.csparam vdd_ctl  = {vdd}
+.csparam tper_ctl = {tper}
+
+.option method=gear
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vdut   vdd_dut 0 {vdd}
+vdrv   vdrv    0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Clock and enable drivers
+* ----------------------------------------------------------------------------
+vclk   clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {duty*tper-tedge} {tper})
+
+* Stop the clock in a low phase after en falls so that the leakage window
+* holds no switching charge.
+vrun   run 0 pwl(0 {vdd} {tclk_off} {vdd} {tclk_off+tedge} 0)
+xgclk  clk_gated clk_src run vdrv 0 sg13g2_and2_1
+xbclk  clk_buf clk_gated vdrv 0 sg13g2_buf_2
+
+* The squarer's other loads sit ahead of the sense source, so clk_cin_ff
+* counts only the divider's own charge.
+xcsq   clk_buf 0 cparasitic c=10f
+vsense clk_buf clk 0
+
+ven    en_src 0 pwl(0 0 {ten_on} 0 {ten_on+tedge} {vdd} {ten_off} {vdd} {ten_off+tedge} 0)
+xben   en en_src vdrv 0 sg13g2_buf_2
+
+* ----------------------------------------------------------------------------
+* Divider and output load
+* ----------------------------------------------------------------------------
+xdut   clk dout en vdd_dut 0 tspc_div8
+xload  load_out dout vdrv 0 sg13g2_buf_2
+xcout  dout 0 cparasitic c=5f
+
+* ----------------------------------------------------------------------------
+* Analysis and measurements
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(clk) v(dout) i(vsense) i(vdut)
+tran 20p 250n
+
+let vh   = vdd_ctl/2
+let tper = tper_ctl
+
+* input period over 40 cycles
+let tin = -1
+meas tran tin trig v(clk) val=$&vh rise=10 targ v(clk) val=$&vh rise=50
+let tin = tin/40
+
+* output rising edges 2 to 7
+let trise = vector(6)*0 - 1
+let k = 0
+while k < 6
+  let r = k + 2
+  let tk = -1
+  meas tran tk when v(dout)=$&vh rise=$&r
+  let trise[k] = tk
+  let k = k + 1
+end
+
+* frequency ratio over five output periods, or any period that slipped
+let ratio = (trise[5] - trise[0])/tin/5
+let k = 0
+while k < 5
+  let rk = (trise[k+1] - trise[k])/tin
+  if abs(rk - 8) > 0.5
+    let ratio = rk
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 6
+  if trise[k] < 0
+    let ratio = 0
+  end
+  let k = k + 1
+end
+if tin <= 0
+  let ratio = 0
+end
+let fout_mhz = 5/(trise[5] - trise[0])/1e6
+
+* running supply current over whole output periods
+let t0 = trise[0]
+let t5 = trise[5]
+let iavg = 0
+meas tran iavg avg i(vdut) from=$&t0 to=$&t5
+let idd_ua = -iavg*1e6
+
+* leakage with en low and the clock stopped
+let tl0 = 230e-9
+let tl1 = 250e-9
+let ilk = 0
+meas tran ilk avg i(vdut) from=$&tl0 to=$&tl1
+let ileak_na = -ilk*1e9
+
+* charge into the clock pin over four rising edges
+let qsum = 0
+let k = 30
+while k < 34
+  let ta = 1e-9 + k*tper - tper/4
+  let tb = 1e-9 + k*tper + tper/4
+  let qk = 0
+  meas tran qk integ i(vsense) from=$&ta to=$&tb
+  let qsum = qsum + qk
+  let k = k + 1
+end
+let clk_cin_ff = qsum/4/vdd_ctl*1e15
+
+echo "ratio = $&ratio"
+echo "fout_mhz = $&fout_mhz"
+echo "idd_ua = $&idd_ua"
+echo "ileak_na = $&ileak_na"
+echo "clk_cin_ff = $&clk_cin_ff"
+.endc
+
+.end

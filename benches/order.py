@@ -1,0 +1,56 @@
+# ============================================================================
+# order.py   Order sampler with Q exchanged at the squarers
+# ============================================================================
+
+import numpy as np
+
+from .common import figure, fixture, log, main, nearest_band, pwl, running_ic
+
+STOP = 200e-9
+SAMPLE = (150e-9, 200e-9)
+
+# The second run exchanges only the squarers' Q inputs, so a sampler stuck at
+# either level fails one of the two runs.
+SWAPPED = {"xsqqp qp sqqp": "xsqqp qn sqqp", "xsqqn qn sqqn": "xsqqn qp sqqn"}
+
+
+def order_bit(run, code, label, replace=None):
+    test_en = pwl((0, 0), (20e-9, 0), (20.1e-9, run.vdd))
+    body = fixture(run.vdd, code, 0.6, run.vdd, test_en, tank_ic=running_ic(run.vdd))
+    vectors = ["v(order_out)"]
+    control = "\n".join([
+        f".tran 20p {STOP:g} 0 50p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(vectors),
+        "run",
+        f"wrdata {label}.txt " + " ".join(vectors),
+        ".endc",
+    ])
+    run.simulate(label, body + "\n" + control, [f"{label}.txt"], replace=replace)
+    wave = run.waveform(f"{label}.txt", vectors, STOP).window(*SAMPLE)
+    level = wave["v(order_out)"]
+    low, high = np.min(level), np.max(level)
+    log(f"{label}: order_out between {low:.3f} and {high:.3f} V")
+    if low > 0.9 * run.vdd:
+        return 1
+    if high < 0.1 * run.vdd:
+        return 0
+    return -1
+
+
+def bench(run):
+    code, _ = nearest_band(run)
+    figure("band_code", code)
+    normal = order_bit(run, code, "normal")
+    swapped = order_bit(run, code, "swapped", SWAPPED)
+    figure("normal_bit", normal)
+    figure("swapped_bit", swapped)
+    figure("swap_ok", 1 if (normal == 1 and swapped == 0) else 0)
+
+
+if __name__ == "__main__":
+    main(bench)

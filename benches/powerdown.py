@@ -1,0 +1,34 @@
+# ============================================================================
+# powerdown.py   Supply current with enable and test mode low
+# ============================================================================
+
+from .common import figure, fixture, main, mean_over
+
+STOP = 300e-9
+AVERAGE = (200e-9, 300e-9)
+CODE = 7
+
+
+def bench(run):
+    # Every band bit on is the leakiest static state of the bank.
+    vectors = ["i(vdd)"]
+    body = fixture(run.vdd, CODE, 0.6, 0, 0)
+    control = "\n".join([
+        f".tran 100p {STOP:g} 0 1n",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(vectors),
+        "run",
+        "wrdata powerdown.txt " + " ".join(vectors),
+        ".endc",
+    ])
+    run.simulate("powerdown", body + "\n" + control, ["powerdown.txt"])
+    wave = run.waveform("powerdown.txt", vectors, STOP)
+    figure("idd_na", -mean_over(wave, "i(vdd)", *AVERAGE) * 1e9)
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,43 @@
+# ============================================================================
+# supply.py   Supply current at 403 MHz with the test path idle
+# ============================================================================
+
+from .common import (figure, fixture, log, main, mean_over, nearest_band, running_ic,
+                     trim_vtune)
+
+STOP = 400e-9
+AVERAGE = (300e-9, 400e-9)
+
+
+def bench(run):
+    code, _ = nearest_band(run)
+    vtune, frequency = trim_vtune(run, code)
+    log(f"supply: code {code}, vtune {vtune:.3f} V for {frequency / 1e6:.3f} MHz")
+
+    vectors = ["i(vdd)", "v(ip)", "v(in)"]
+    body = fixture(run.vdd, code, vtune, run.vdd, 0, tank_ic=running_ic(run.vdd))
+    control = "\n".join([
+        f".tran 20p {STOP:g} 0 50p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(vectors),
+        "run",
+        "wrdata supply.txt " + " ".join(vectors),
+        ".endc",
+    ])
+    run.simulate("supply", body + "\n" + control, ["supply.txt"])
+    wave = run.waveform("supply.txt", vectors, STOP)
+    # the macro pin and both centre taps are on vdd, so one source carries it all
+    current = -mean_over(wave, "i(vdd)", *AVERAGE)
+
+    figure("band_code", code)
+    figure("vtune_v", vtune)
+    figure("f_mhz", frequency / 1e6, 6)
+    figure("idd_ma", current * 1e3)
+
+
+if __name__ == "__main__":
+    main(bench)
