@@ -33,14 +33,14 @@ test:
 # ----------------------------------------------------------------------------
 typ: rtl
 	$(SIM) whole --corner typical --samples 0 --out build/typ | tee build/typ.log
-	$(PYTHON) -m benches.summary build/typ.log
+	$(PYTHON) -m benches.summary build/typ
 
 testmode:
 	@$(PYTHON) -m benches.testmode_args "$(BAND)" "$(VTUNE)"
 	$(MAKE) rtl
 	$(SIM) whole --corner typical --samples 0 --at band=$(BAND) --at vtune=$(VTUNE) \
 	    --out build/testmode | tee build/testmode.log
-	$(PYTHON) -m benches.summary --testmode build/testmode.log
+	$(PYTHON) -m benches.summary --testmode build/testmode
 
 # ----------------------------------------------------------------------------
 # Corner and mismatch runs outside CI

@@ -22,7 +22,7 @@ TARGET_HZ = 403e6
 SEARCH_STOP = 130e-9
 SEARCH_FROM_CYCLE = 25
 SEARCH_CYCLES = 20
-OPTIONS = ".option method=gear reltol=1e-3"
+OPTIONS = ".option method=trap reltol=1e-3"
 
 
 class BenchError(RuntimeError):
@@ -33,8 +33,13 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+FIGURES = []
+
+
 def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}", flush=True)
+    line = f"{name} = {value:.{digits}g}"
+    FIGURES.append(line)
+    print(line, flush=True)
 
 
 # ----------------------------------------------------------------------------
@@ -253,10 +258,14 @@ def nearest_band(run, vtune=0.6, target=TARGET_HZ):
 
 def main(bench):
     try:
-        bench(Run())
+        run = Run()
+        bench(run)
     except (BenchError, WaveformError) as error:
         log(f"error: {error}")
         sys.exit(1)
+    finally:
+        if FIGURES and "run" in locals():
+            (run.dir / "figures.txt").write_text("\n".join(FIGURES) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -317,6 +326,7 @@ def report_stress(text):
         raise BenchError(f"stress terms not measured: {sorted(missing)}")
     for key in sorted(worst):
         figure(f"stress_{key}_v", worst[key])
+    figure("stress_max_v", max(worst.values()))
 
 
 def mean_over(wave, name, start, stop):

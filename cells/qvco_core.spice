@@ -56,17 +56,21 @@ xrlip ip  gip  vss  rppd w=0.5u l=15u b=0
 * ----------------------------------------------------------------------------
 * Varactors
 * ----------------------------------------------------------------------------
-* Two separate instances a node, never m copies, so their mismatch averages.
-* 50 um a node keeps the steepest slope near 38 MHz/V at slow_cold, where the
-* accumulation knee is sharpest.
+* Three separate instances a node, never m copies, so their mismatch averages.
+* 75 um a node puts the steepest slope near 41 MHz/V, inside 45 MHz/V with
+* the most range that the accumulation knee allows.
 xvip1 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvip2 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
+xvip3 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvin1 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvin2 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
+xvin3 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvqp1 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvqp2 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
+xvqp3 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvqn1 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 xvqn2 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
+xvqn3 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
 
 * ----------------------------------------------------------------------------
 * Band banks
@@ -103,10 +107,10 @@ xcmid mid vss  cap_cmim w=6u l=6u
 * Trim and wire loads
 * ----------------------------------------------------------------------------
 * trim cmim centres the I-leading mode, which runs above f_LC
-xctip ip vss cap_cmim w=24u l=24u
-xctin in vss cap_cmim w=24u l=24u
-xctqp qp vss cap_cmim w=24u l=24u
-xctqn qn vss cap_cmim w=24u l=24u
+xctip ip vss cap_cmim w=23u l=23u
+xctin in vss cap_cmim w=23u l=23u
+xctqp qp vss cap_cmim w=23u l=23u
+xctqn qn vss cap_cmim w=23u l=23u
 xwip  ip vss cparasitic c=25f
 xwin  in vss cparasitic c=25f
 xwqp  qp vss cparasitic c=25f

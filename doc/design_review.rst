@@ -1,0 +1,173 @@
+=========================
+Akavco Plan Review Record
+=========================
+
+1. Scope
+========
+
+The plan of the macro was reviewed before design by reviewers who had no part in
+it. They worked concrete failing cases by hand from the specification, the plan
+and the PDK's model files, and simulated nothing. A second reading of the plan
+added four cases on the test path. Each case below held for the plan as it was
+read. The table gives the fix that the design carries and the bench or later
+part that covers the case.
+
+2. Serious findings
+===================
+
+The serious findings, their fixes and their coverage are listed in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With no phase shift in the coupling path the I-leading and I-lagging modes
+       need the same gain, so a kick on I or a tail mismatch at the enable edge
+       can settle in the wrong order.
+     - Serious
+     - An rppd in series with each coupling gate lags the coupling by about 25
+       degrees at 403 MHz. The coupling from I into Q is crossed, so the
+       I-leading mode (above the tank's resonance) needs the least gain.
+     - ``startup`` rows at every corner and over 20 seeds; ``wrongmode``
+       project rows (Q-only kicks of both signs, and a start with Q ringing a
+       quarter cycle ahead of I) at every corner.
+   * - R2
+     - The thin-oxide PMOS varactor has its accumulation knee inside the tuning
+       range, so its curve is steep in the lower half and flat in the upper half.
+       Range and gain cannot both be met by sizing alone.
+     - Serious
+     - The varactor is sized from the ``varactor`` bench so that the steepest
+       slope stays below 45 MHz/V at every corner. The range that this leaves is
+       recorded with its analysis in the design notes. The connection is fixed
+       by the specification and is not changed.
+     - ``varactor`` bench at every corner; ``tuning`` rows, which print the
+       smallest slope as well.
+   * - R3
+     - The resistive tails nearly double the current at fast_hot, so the pairs
+       see large gate-drain voltages, and an off band switch biased to the supply
+       would see about 2 V.
+     - Serious
+     - Off switch nodes are biased near mid-supply from an rppd divider gated by
+       ``en``. The largest gate-drain and drain-source voltage of every pair and
+       switch, and the varactor's oxide voltage, are printed.
+     - ``startup`` and ``whole`` print ``stress_*`` figures at every corner.
+   * - R4
+     - With the code chosen at 0.6 V the frequency can sit half a step off
+       target, and the knee makes the halves unequal, so the band can still miss
+       415 MHz.
+     - Serious
+     - The ``tuning`` bench chooses the code that maximises the smaller of the
+       two end margins, not the code nearest 403 MHz.
+     - ``tuning`` rows at every corner.
+   * - R5
+     - The oscillation sits off the tank's resonance by about m/2Q, so a model
+       built from capacitance alone misses the 1% agreement.
+     - Serious
+     - The trim cmim centres the I-leading mode, not the resonance. The model
+       will take the coupling ratio and loaded Q from block runs.
+     - ``model_agreement``, which comes with the model (pending).
+   * - R6
+     - Band searches, a long whole-macro run and fault reruns do not close in
+       CI time on 2 cores.
+     - Serious
+     - The phase error is taken from the settled end of the start-up run, band
+       searches use 20-cycle runs from a running tank, the whole run uses
+       replica loads in place of full dummy stages, and the README records each
+       bench's CPU time.
+     - The README's CPU table; CI time of each landing.
+   * - R7
+     - A count compared with a frequency taken from another interval can read an
+       error above 1.
+     - Serious
+     - The expected count comes from I crossings between the two reference
+       edges that open and close the window.
+     - ``testmode_count`` at every corner.
+   * - R8
+     - With ``en`` low and ``test_en`` high the squarers sit at their trip points
+       and the divider can ring, so a dead oscillator reads a count.
+     - Serious
+     - Each squarer's second stage has a raised trip point, so an idle input
+       leaves its output low.
+     - ``whole`` project rows ``dead_count`` and ``dead_done`` at every corner.
+
+3. Minor findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - ``start`` rising on a reference edge can delay ``done`` past the end of
+       the run.
+     - Minor
+     - ``start`` rises half a reference cycle from a rising edge, and a missing
+       ``done`` fails the bench.
+     - ``whole`` (``done_live``).
+   * - M2
+     - The order sampler has little timing margin at 415 MHz.
+     - Minor
+     - Setup plus hold of the flip-flop is kept within 150 ps at slow_cold, and
+       squared Q carries a replica of the divider's clock input.
+     - ``sampler`` bench; ``testmode_order`` at every corner.
+   * - M3
+     - Supply pushing equals the tuning gain, because the varactor gate sits at
+       the centre-tap supply.
+     - Minor
+     - Stated in the datasheet; the centre taps need a filtered supply.
+     - ``tuning`` prints ``pushing_mhz_v``.
+
+4. Test path cases
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - No bench gives the order sampler the opposite order, so a sampler stuck
+       at its good value passes, and the meaning of the bit was not defined.
+     - Serious
+     - ``order`` = 1 means I leads Q. The sampler's data is squared qn, so the
+       raw sample is already 1 for I leading.
+     - ``order`` project row ``swap_ok``: a second run with the Q inputs of the
+       squarers exchanged must read 0, at every corner.
+   * - T2
+     - A squarer whose input is clamped when off loads the tank with the whole
+       50 fF, so test mode moves the frequency it reports.
+     - Serious
+     - The squarer's input stays on its feedback resistor when off, and its
+       input capacitance moves by less than 1 fF between on and off.
+     - ``whole`` project row ``count_error_normal``: the count against the
+       normal-mode frequency times 0.4 us, at every corner.
+   * - T3
+     - A counter cleared only on its own clock returns the previous count when
+       the oscillator has stopped.
+     - Serious
+     - The counter and its window synchroniser are cleared asynchronously from
+       a reference-domain register before each window.
+     - ``whole``: the dead-oscillator measurement follows a good one without a
+       reset.
+   * - T4
+     - A kick on Q alone seeds both modes equally, so the Q-only start-up cases
+       repeat the standard run.
+     - Serious
+     - A start with Q ringing a quarter cycle ahead of I, plus a 10% I-leading
+       part, is added.
+     - ``wrongmode`` project row ``q_leading_i_leads`` at every corner.
