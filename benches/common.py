@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -260,6 +261,8 @@ def main(bench):
     try:
         run = Run()
         bench(run)
+        # ngspice runs are this process's children, so their user time is the bench's
+        figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 5)
     except (BenchError, WaveformError) as error:
         log(f"error: {error}")
         sys.exit(1)

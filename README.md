@@ -38,7 +38,42 @@ met are listed in `signoff/pending` with their reasons.
 
 RESULTS_TABLE
 
-## 3. Commands
+## 3. Ports
+
+The macro's ports are listed below. The test logic is a separate synthesised
+block beside the macro.
+
+| Port | Direction | Function |
+|---|---|---|
+| ip, in, qp, qn | inout | Tank nodes, to the inductors' outer ends and the mixer gates |
+| vtune | input | Tuning voltage, 0.2 to 1.0 V; no on-chip series resistor |
+| en | input | Enable, active high; low cuts every tail and the bank bias |
+| band[2:0] | input | Band code, static; a higher code adds capacitance and lowers the frequency |
+| test_en | input | Powers the squarers, divider and order sampler |
+| div_out | output | I divided by 8 |
+| order_out | output | Squared qn sampled on the rising edge of squared ip; 1 means I leads Q |
+| vdd, vss | supply | 1.08 to 1.32 V; the inductor centre taps are on the same filtered supply |
+
+The test logic (`rtl/akavco_test.sv`) has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | 5 MHz reference |
+| rst_n | input | Asynchronous reset, active low |
+| start | input | Asynchronous; a rising edge starts a measurement |
+| div_clk | input | From div_out |
+| order_in | input | From order_out |
+| count[7:0] | output | div_clk edges in 16 reference cycles (2.5 MHz a count), saturating at 255 |
+| order | output | Synchronised order bit, captured with the count |
+| done | output | High from the capture until the next start or reset |
+
+A measurement takes 23.5 reference cycles from a mid-cycle start: a
+two-cycle synchroniser, a one-cycle clear of the counter, a two-cycle settle
+guard, the 16-cycle window and a three-cycle drain before the capture. The
+counter and its window synchroniser are cleared asynchronously before each
+window, so a stopped oscillator reads 0 on a later measurement without a reset.
+
+## 4. Commands
 
 ```
 make typ                          # whole macro at typical, printed as a table
@@ -49,7 +84,7 @@ make check                        # tests, then signoff run on every configurati
 `make corners` and `make mc` run the corner and mismatch sweeps outside CI,
 `make varactor` the varactor's large-signal C-V at the three corners.
 
-## 4. Tools
+## 5. Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim code model, Icarus Verilog
 (`iverilog`, for the test logic's d_cosim image), Python 3 with NumPy and
@@ -59,6 +94,6 @@ specification from the project's benches. Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
 
-## 5. Bench CPU time
+## 6. Bench CPU time
 
 CPU_TABLE
