@@ -193,7 +193,8 @@ def running_ic(vdd, swing=0.4):
             "i_qp": current, "i_qn": -current}
 
 
-def control(stop, vectors, wrfile, step="20p", maxstep="50p"):
+def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50p"):
+    """Transient that writes the vectors in written to wrfile, then runs extra lines."""
     return "\n".join([
         f".tran {step} {stop:g} 0 {maxstep}",
         ".control",
@@ -201,9 +202,10 @@ def control(stop, vectors, wrfile, step="20p", maxstep="50p"):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "save " + " ".join(vectors),
+        "save " + " ".join(sorted(set(written) | set(saved))),
         "run",
-        f"wrdata {wrfile} " + " ".join(vectors),
+        f"wrdata {wrfile} " + " ".join(written),
+        *extra,
         ".endc",
     ])
 
@@ -218,7 +220,7 @@ def short_frequency(run, code, vtune, label, vdd_tank=None):
     body = fixture(run.vdd, code, vtune, run.vdd, 0, tank_ic=running_ic(run.vdd),
                    vdd_tank=vdd_tank)
     wrfile = f"{label}.txt"
-    run.simulate(label, body + "\n" + control(SEARCH_STOP, vectors, wrfile), [wrfile])
+    run.simulate(label, body + "\n" + transient(SEARCH_STOP, vectors, wrfile), [wrfile])
     wave = run.waveform(wrfile, vectors, SEARCH_STOP)
     i_diff = wave["v(ip)"] - wave["v(in)"]
     q_diff = wave["v(qp)"] - wave["v(qn)"]

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .common import figure, fixture, log, main, nearest_band, pwl, running_ic
+from .common import figure, fixture, log, main, nearest_band, pwl, running_ic, transient
 
 STOP = 200e-9
 SAMPLE = (150e-9, 200e-9)
@@ -18,19 +18,8 @@ def order_bit(run, code, label, replace=None):
     test_en = pwl((0, 0), (20e-9, 0), (20.1e-9, run.vdd))
     body = fixture(run.vdd, code, 0.6, run.vdd, test_en, tank_ic=running_ic(run.vdd))
     vectors = ["v(order_out)"]
-    control = "\n".join([
-        f".tran 20p {STOP:g} 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(vectors),
-        "run",
-        f"wrdata {label}.txt " + " ".join(vectors),
-        ".endc",
-    ])
-    run.simulate(label, body + "\n" + control, [f"{label}.txt"], replace=replace)
+    run.simulate(label, body + "\n" + transient(STOP, vectors, f"{label}.txt"), [f"{label}.txt"],
+                 replace=replace)
     wave = run.waveform(f"{label}.txt", vectors, STOP).window(*SAMPLE)
     level = wave["v(order_out)"]
     low, high = np.min(level), np.max(level)

@@ -2,7 +2,7 @@
 # powerdown.py   Supply current with enable and test mode low
 # ============================================================================
 
-from .common import figure, fixture, main, mean_over
+from .common import figure, fixture, main, mean_over, transient
 
 STOP = 300e-9
 AVERAGE = (200e-9, 300e-9)
@@ -13,19 +13,8 @@ def bench(run):
     # Every band bit on is the leakiest static state of the bank.
     vectors = ["i(vdd)"]
     body = fixture(run.vdd, CODE, 0.6, 0, 0)
-    control = "\n".join([
-        f".tran 100p {STOP:g} 0 1n",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(vectors),
-        "run",
-        "wrdata powerdown.txt " + " ".join(vectors),
-        ".endc",
-    ])
-    run.simulate("powerdown", body + "\n" + control, ["powerdown.txt"])
+    run.simulate("powerdown", body + "\n" + transient(STOP, vectors, "powerdown.txt", step="100p", maxstep="1n"),
+                 ["powerdown.txt"])
     wave = run.waveform("powerdown.txt", vectors, STOP)
     figure("idd_na", -mean_over(wave, "i(vdd)", *AVERAGE) * 1e9)
 

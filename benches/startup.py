@@ -7,7 +7,7 @@ import math
 from measure import figures
 
 from .common import (BenchError, fixture, figure, log, main, nearest_band, pwl,
-                     report_stress, stress_control, stress_vectors)
+                     report_stress, stress_control, stress_vectors, transient)
 
 ENABLE = 100e-9
 STOP = 1.75e-6
@@ -41,22 +41,9 @@ def bench(run):
     code, _ = nearest_band(run)
     en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
     body = fixture(run.vdd, code, 0.6, en, 0, kick=ENABLE)
-    vectors = NODES
-    control = [
-        f".tran 20p {STOP:g} 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(sorted(set(vectors + stress_vectors()))),
-        "run",
-        "wrdata startup.txt " + " ".join(vectors),
-        *stress_control(FINAL[0]),
-        ".endc",
-    ]
-    text = run.simulate("startup", body + "\n" + "\n".join(control), ["startup.txt"])
-    wave = run.waveform("startup.txt", vectors, STOP)
+    text = run.simulate("startup", body + "\n" + transient(
+        STOP, NODES, "startup.txt", stress_vectors(), stress_control(FINAL[0])), ["startup.txt"])
+    wave = run.waveform("startup.txt", NODES, STOP)
 
     amplitudes, settles, lag, frequency = measure_startup(wave, ENABLE)
     node, amplitude = figures.worst(amplitudes, min)

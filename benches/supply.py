@@ -3,7 +3,7 @@
 # ============================================================================
 
 from .common import (figure, fixture, log, main, mean_over, nearest_band, running_ic,
-                     trim_vtune)
+                     transient, trim_vtune)
 
 STOP = 400e-9
 AVERAGE = (300e-9, 400e-9)
@@ -16,19 +16,7 @@ def bench(run):
 
     vectors = ["i(vdd)", "v(ip)", "v(in)"]
     body = fixture(run.vdd, code, vtune, run.vdd, 0, tank_ic=running_ic(run.vdd))
-    control = "\n".join([
-        f".tran 20p {STOP:g} 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(vectors),
-        "run",
-        "wrdata supply.txt " + " ".join(vectors),
-        ".endc",
-    ])
-    run.simulate("supply", body + "\n" + control, ["supply.txt"])
+    run.simulate("supply", body + "\n" + transient(STOP, vectors, "supply.txt"), ["supply.txt"])
     wave = run.waveform("supply.txt", vectors, STOP)
     # the macro pin and both centre taps are on vdd, so one source carries it all
     current = -mean_over(wave, "i(vdd)", *AVERAGE)

@@ -10,7 +10,8 @@ import numpy as np
 from measure import figures
 
 from .common import (ROOT, BenchError, figure, fixture, log, main, mean_over, nearest_band,
-                     pwl, report_stress, running_ic, stress_control, stress_vectors)
+                     pwl, report_stress, running_ic, stress_control, stress_vectors,
+                     transient)
 
 # ----------------------------------------------------------------------------
 # Sequence
@@ -34,22 +35,6 @@ COSIM = ROOT / "benches/include/akavco_test_cosim.inc"
 
 TANK = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
 LOGIC = ["v(ref)", "v(start)", "v(done)", "v(order)"] + [f"v(count{k})" for k in range(8)]
-
-
-def transient(stop, saved, written, wrfile, extra=()):
-    return "\n".join([
-        f".tran 20p {stop:g} 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(sorted(set(saved))),
-        "run",
-        f"wrdata {wrfile} " + " ".join(written),
-        *extra,
-        ".endc",
-    ])
 
 
 def logic_fixture(vdd):
@@ -101,8 +86,8 @@ def normal_mode(run, code, vtune):
     body = fixture(run.vdd, code, vtune, en, 0, kick=ENABLE)
     written = TANK + ["i(vdd)"]
     text = run.simulate("normal", body + "\n" + transient(
-        NORMAL_STOP, written + stress_vectors(), written, "normal.txt",
-        stress_control(NORMAL[0])), ["normal.txt"])
+        NORMAL_STOP, written, "normal.txt", stress_vectors(), stress_control(NORMAL[0])),
+        ["normal.txt"])
     wave = run.waveform("normal.txt", written, NORMAL_STOP)
 
     normal = wave.window(*NORMAL)
@@ -139,7 +124,7 @@ def test_mode(run, code, vtune):
     body = fixture(vdd, code, vtune, en, test_en, tank_ic=running_ic(vdd))
     written = TANK + LOGIC
     run.simulate("test", body + "\n" + logic_fixture(vdd) + "\n" + transient(
-        TEST_STOP, written, written, "test.txt"), ["test.txt"])
+        TEST_STOP, written, "test.txt"), ["test.txt"])
     wave = run.waveform("test.txt", written, TEST_STOP)
 
     # The window opens four reference edges after the first edge that sees

@@ -6,7 +6,7 @@ import math
 
 from measure import figures
 
-from .common import TARGET_HZ, figure, fixture, log, main, nearest_band, pwl
+from .common import TARGET_HZ, figure, fixture, log, main, nearest_band, pwl, transient
 
 ENABLE = 100e-9
 KICK = ENABLE + 2e-9
@@ -38,19 +38,7 @@ def kicks(case):
 def final_lag(run, code, case):
     en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
     body = fixture(run.vdd, code, 0.6, en, 0) + "\n" + "\n".join(kicks(case))
-    control = "\n".join([
-        f".tran 20p {STOP:g} 0 50p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(NODES),
-        "run",
-        f"wrdata {case}.txt " + " ".join(NODES),
-        ".endc",
-    ])
-    run.simulate(case, body + "\n" + control, [f"{case}.txt"])
+    run.simulate(case, body + "\n" + transient(STOP, NODES, f"{case}.txt"), [f"{case}.txt"])
     wave = run.waveform(f"{case}.txt", NODES, STOP).window(*FINAL)
     try:
         lag = figures.phase_lag_deg(wave.time, wave["v(ip)"] - wave["v(in)"],
