@@ -5,6 +5,9 @@ TSPC divide-by-eight testbench
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* tspc_div8 is the level above the listed tspc_div2 cell
+.include cells/tspc_div8.spice
+
 .param fclk     = 450e6
 .param duty     = 0.5
 .param tper     = {1/fclk}

@@ -16,11 +16,12 @@ ROWS = [
     ("Frequency in the count window",  "f_window_mhz",       "MHz",  "{:.3f}"),
     ("Count",                          "count",              "",     "{:.0f}"),
     ("Count error",                    "count_error",        "",     "{:.3f}"),
-    ("Order bit (1: I leads Q)",       "order_ok",           "",     "{:.0f}"),
+    ("Order bit (1: I leads Q)",       "order_bit",          "",     "{:.0f}"),
+    ("Order bit agrees with the phase", "order_ok",          "",     "{:.0f}"),
     ("Done after start",               "done_us",            "us",   "{:.3f}"),
     ("Dead-oscillator count",          "dead_count",         "",     "{:.0f}"),
 ]
-TESTMODE = ["band_code", "vtune_v", "count", "order_ok", "f_window_mhz"]
+TESTMODE = ["band_code", "vtune_v", "count", "order_bit", "f_window_mhz"]
 
 
 def read(path):

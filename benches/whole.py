@@ -186,6 +186,7 @@ def bench(run):
     figure("count_expected", expected)
     figure("count_error", count_error)
     figure("count_error_normal", count_error_normal)
+    figure("order_bit", test["order"])
     figure("order_ok", 1 if (test["order"] == 1 and i_leads) else 0)
     figure("done_live", 1 if test["live"] is not None else 0)
     figure("done_us", test["live"] * 1e6 if test["live"] is not None else TEST_STOP * 1e6)

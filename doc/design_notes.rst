@@ -127,8 +127,8 @@ NMOS switch with pull-downs. One 5.2 um unit gives 41 fF on and about 10 fF off,
 so the least significant bit is about 31 fF a node, a step of 4 to 6 MHz.
 Off switch nodes are biased at half the supply through 200 kohm rppd from a
 divider that ``en`` gates. The trim cmim (23 um square, 0.8 pF) puts code 4 near
-403 MHz at typical, so that the corners stay inside the bank (code 1 at
-slow_cold and code 7 at fast_hot in the first design).
+403 MHz at typical, so that the corners stay inside the bank. The start-up
+bench chose code 2 at slow_cold and code 7, the top of the bank, at fast_hot.
 
 2. Design failures
 ==================
@@ -210,3 +210,36 @@ The whole-macro bench now runs the enable edge and normal mode without the
 logic, and test mode with the logic from a running tank. Trapezoidal
 integration took 30% less CPU than Gear at the same 50 ps step cap, with the
 frequency within 0.15%, and is used by every command bench.
+
+2.9 Phase noise estimate above the stretch target
+-------------------------------------------------
+
+The ``noise`` bench estimates -100.6 dBc/Hz at 100 kHz at typical against the
+-110 dBc/Hz stretch target (``signoff sim ... noise``, build/dev_noise, first
+design). The loaded tank Q from the AC run is 23.8, but the noise factor taken
+from ``.noise`` at the core's operating point is 75. That operating point has
+every device at its balanced bias, which overstates the noise of a switching
+pair, and the contributions have not been broken down yet. The 8 kohm lag
+resistors at the coupling gates are a likely large term, because their noise
+reaches the tank through the full gain of the coupling pairs. Capacitive source
+degeneration of the coupling pairs would give the lag without a resistor at the
+gates. The row is a stretch row and gates nothing.
+
+2.10 Dead-oscillator count at fast_hot (open)
+---------------------------------------------
+
+In the ``.ci/run`` of this design the dead-oscillator measurement read 61 counts
+at fast_hot and 0 at typical and slow_cold. The tank had stopped 200 ns after
+``en`` fell, and squared I sat at 53 mV. An isolated start at fast_hot with
+``en`` low and ``test_en`` high showed ``div_out`` rising 0.78 us after the
+enable edge with its clock still, so the dynamic nodes of the TSPC stages are
+not held at 85 C when the clock stops slightly above ground. The fix belongs in
+the squarer (a hard rail when idle) or in the divider (a held state with a
+stopped clock). The row ``dead_count`` stays on the pending list until then.
+
+2.11 Divider deck without its upper level
+-----------------------------------------
+
+The divider bench instantiates ``tspc_div8``, which is not a listed leaf cell,
+so signoff did not supply it and every run stopped with an unknown subcircuit.
+The deck now includes ``cells/tspc_div8.spice`` itself.

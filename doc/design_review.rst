@@ -95,6 +95,8 @@ The serious findings, their fixes and their coverage are listed in the table.
      - Each squarer's second stage has a raised trip point, so an idle input
        leaves its output low.
      - ``whole`` project rows ``dead_count`` and ``dead_done`` at every corner.
+       ``dead_count`` fails at fast_hot (61 counts, see the design notes) and is
+       listed as open.
 
 3. Minor findings
 =================
@@ -163,7 +165,7 @@ The serious findings, their fixes and their coverage are listed in the table.
      - The counter and its window synchroniser are cleared asynchronously from
        a reference-domain register before each window.
      - ``whole``: the dead-oscillator measurement follows a good one without a
-       reset.
+       reset (``dead_count``, open at fast_hot for the divider fault above).
    * - T4
      - A kick on Q alone seeds both modes equally, so the Q-only start-up cases
        repeat the standard run.

@@ -32,11 +32,55 @@ read the frequency and the quadrature order.
 
 ## 2. Results
 
-Each figure below is a schematic figure from `signoff sim` on the run named
-beside it, at the band code that the bench chose at its own corner. Rows not
-met are listed in `signoff/pending` with their reasons.
+Every figure below is a schematic figure from one run, the `.ci/run` of this
+design on a clean clone (`signoff run signoff/akavco.toml`, folder
+`build/signoff/akavco`), at the band code that each bench chose at its own
+corner. Where a row holds at every corner, the worst corner's figure is given.
+The core is not drawn yet, so no figure is from an extracted layout. Rows not
+met, and parts not built, are listed in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+The specification's rows are listed below.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| tuning_low | at most 395 MHz at 0.2 V | 397.0 MHz (typical 392.8, fast_hot 389.6) | slow_cold | missed, pending |
+| tuning_high | at least 415 MHz at 1.0 V | 415.5 MHz | slow_cold | met |
+| tuning_gain | at most 45 MHz/V | 40.9 MHz/V | slow_cold | met |
+| startup_time | at most 1.5 us | 0.079 us | slow_cold | met |
+| startup_amplitude | at least 0.3 V | 0.509 V | slow_cold | met |
+| startup_order | I leads Q | 1 | every corner | met |
+| startup rows, 20 seeds | as above | 0.054 us, 0.544 V, I leads in all 20 | typical | met |
+| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean -0.13, sigma 0.40, so -1.33 to +1.07 deg | typical | met |
+| supply_current | at most 1.2 mA at 403 MHz | 0.656 mA (vtune 0.636 V) | typical | met |
+| powerdown_current | at most 500 nA | 141 nA | fast_hot | met |
+| function_typical | at least 0.3 V, I leading | 0.549 V | typical | met |
+| function | at least 0.3 V, I leading | 0.509 V | slow_cold | met |
+| testmode_count | within 1 count | 160 against 160.8 (typical 161 against 160.9, fast_hot 161 against 161.0) | slow_cold | met |
+| testmode_order | order bit 1 | 1 | every corner | met |
+| squarer_stability | at least 60 degrees | 88.2 degrees | slow_cold | met |
+| squarer_startup | at most 200 ns | 12.4 ns | slow_cold | met |
+| model_agreement | within 1% | no model yet | | pending |
+| logic and flow rows | | not built yet | | pending |
+| phase_noise (stretch) | at most -110 dBc/Hz | -100.6 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
+
+The project's own rows, from the plan's review, are listed below.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| wrong_mode_q_positive, wrong_mode_q_negative | I leads after a 10 uV kick on Q alone | 1 | every corner |
+| wrong_mode_q_leading | I leads within 1.5 us of a start with Q a quarter cycle ahead | 1 (lag 90.0 deg) | every corner |
+| order_swapped | order bit 1 as built, 0 with the squarers' Q inputs exchanged | 1 | every corner |
+| testmode_count_normal | count within 1 of the normal-mode frequency times 0.4 us | 0.70 counts | slow_cold |
+| testmode_done, dead_done | done rises in the live and the dead-oscillator measurement | 1 | every corner |
+| dead_count | a dead oscillator reads 0 after a good count, without a reset | 0 at typical and slow_cold, 61 at fast_hot (missed, pending) | fast_hot |
+| oxide_stress | at most 1.5 V on any pair, switch or varactor oxide | 1.335 V (band switch gate to drain) | fast_hot |
+| divider_ratio | 8 at 450 MHz | 8.000 (at typical, after the deck was given its tspc_div8 include; the CI run shown failed to load it) | typical |
+| sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
+| sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
+
+At typical the macro runs at 401.9 MHz at code 4 and 0.6 V, with a tuning gain
+of 40.7 MHz/V at its steepest and a supply pushing of -41 MHz/V, which is why
+the centre taps need a filtered supply.
 
 ## 3. Ports
 
@@ -96,4 +140,20 @@ list, `signoff/pending`, which CI prints.
 
 ## 6. Bench CPU time
 
-CPU_TABLE
+The CPU time of each bench, one ngspice thread, is given below for one run
+at one corner, as printed by the bench (`cpu_s`) in the same `.ci/run`. The
+whole-macro bench misses the 25-minute aim, which is listed in
+`signoff/pending`.
+
+| Bench | typical | slow_cold | fast_hot | Runs in CI |
+|---|---|---|---|---|
+| whole | 2137 s | 1922 s | 2374 s | 3 |
+| startup | 274 s | 324 s | 329 s | 3, and 20 seeds of about 270 s at typical |
+| wrongmode | 651 s | 722 s | 723 s | 3 |
+| tuning | 481 s | 469 s | 467 s | 3 |
+| order | 109 s | 144 s | 150 s | 3 |
+| supply | 169 s | | | 1 |
+| powerdown | | | 3 s | 1 |
+| noise | 42 s | | | 1 |
+| varactor | about 10 s a corner; no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
+| squarer, divider, sampler | about 12 s, 30 s and 85 s a corner, measured while the cells were designed | | | 3 each |
