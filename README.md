@@ -32,8 +32,8 @@ read the frequency and the quadrature order.
 
 ## 2. Results
 
-Every figure below is a schematic figure from one run, the `.ci/run` of this
-design on a clean clone (`signoff run signoff/akavco.toml`, folder
+Every figure below is a schematic figure from one run, the second `.ci/run` of
+this design on a clean clone (`signoff run signoff/akavco.toml`, folder
 `build/signoff/akavco`), at the band code that each bench chose at its own
 corner. Where a row holds at every corner, the worst corner's figure is given.
 The core is not drawn yet, so no figure is from an extracted layout. Rows not
@@ -74,7 +74,7 @@ The project's own rows, from the plan's review, are listed below.
 | testmode_done, dead_done | done rises in the live and the dead-oscillator measurement | 1 | every corner |
 | dead_count | a dead oscillator reads 0 after a good count, without a reset | 0 at typical and slow_cold, 61 at fast_hot (missed, pending) | fast_hot |
 | oxide_stress | at most 1.5 V on any pair, switch or varactor oxide | 1.335 V (band switch gate to drain) | fast_hot |
-| divider_ratio | 8 at 450 MHz | 8.000 (at typical, after the deck was given its tspc_div8 include; the CI run shown failed to load it) | typical |
+| divider_ratio | 8 at 450 MHz | 8.000 | every corner |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
@@ -141,7 +141,8 @@ list, `signoff/pending`, which CI prints.
 ## 6. Bench CPU time
 
 The CPU time of each bench, one ngspice thread, is given below for one run
-at one corner, as printed by the bench (`cpu_s`) in the same `.ci/run`. The
+at one corner, as printed by the bench (`cpu_s`) in the first `.ci/run` of this design,
+whose figures the second run repeated exactly. The
 whole-macro bench misses the 25-minute aim, which is listed in
 `signoff/pending`.
 
