@@ -54,8 +54,10 @@ The serious findings, their fixes and their coverage are listed in the table.
        would see about 2 V.
      - Serious
      - Off switch nodes are biased near mid-supply from an rppd divider gated by
-       ``en``. The largest gate-drain and drain-source voltage of every pair and
-       switch, and the varactor's oxide voltage, are printed.
+       ``en``. The largest gate-drain and drain-source voltage of the four
+       pairs, the I bank's switches and the I stage's tail switches, and the
+       varactor's oxide voltage, are printed. The Q bank's switches and the Q
+       stage's tails are not measured yet.
      - ``startup`` and ``whole`` print ``stress_*`` figures at every corner.
    * - R4
      - With the code chosen at 0.6 V the frequency can sit half a step off
