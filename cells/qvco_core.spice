@@ -92,11 +92,21 @@ xwb0  b0on vss cparasitic c=6f
 xwb1  b1on vss cparasitic c=6f
 xwb2  b2on vss cparasitic c=6f
 
-xbki  ip in b0on b1on b2on mid vss qvco_bank
-xbkq  qp qn b0on b1on b2on mid vss qvco_bank
+xbki  ip in b0on b1on b2on mid0 mid1 mid2 vss qvco_bank
+xbkq  qp qn b0on b1on b2on mid0 mid1 mid2 vss qvco_bank
 
 * Off switch nodes sit near mid-supply so the tank swing stays inside the
-* thin-oxide rating. The divider is cut with en to draw nothing when off.
+* thin-oxide rating. Each bit reaches the divider through its own
+* transmission gate, open only while the bit is off, so the pull-downs of an
+* on bit never load the divider and mid holds whatever the code.
+xtg0n mid0 b0b  mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtg0p mid0 b0on mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtg1n mid1 b1b  mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtg1p mid1 b1on mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtg2n mid2 b2b  mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtg2p mid2 b2on mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* The divider is cut with en to draw nothing when off.
 xrdt  vdd dt   vss  rppd w=0.5u l=38u b=9
 xsdt  dt  enb  mid vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsdb  mid enx  db  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -125,10 +135,10 @@ xwvt  vtune vss cparasitic c=20f
 * ----------------------------------------------------------------------------
 * 3-bit band bank, one tank
 * ----------------------------------------------------------------------------
-.subckt qvco_bank p n b0 b1 b2 mid vss
-xbit0 p n b0 mid vss qvco_bit nu=1 ws=2.5u wd=0.5u
-xbit1 p n b1 mid vss qvco_bit nu=2 ws=5u   wd=0.5u
-xbit2 p n b2 mid vss qvco_bit nu=4 ws=10u  wd=1u
+.subckt qvco_bank p n b0 b1 b2 mid0 mid1 mid2 vss
+xbit0 p n b0 mid0 vss qvco_bit nu=1 ws=2.5u wd=0.5u
+xbit1 p n b1 mid1 vss qvco_bit nu=2 ws=5u   wd=0.5u
+xbit2 p n b2 mid2 vss qvco_bit nu=4 ws=10u  wd=1u
 .ends qvco_bank
 
 * ----------------------------------------------------------------------------
