@@ -2,16 +2,24 @@
 # Makefile   Akavco build, benches and sign-off
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/akavco.toml
-IMAGE   := build/rtl/akavco_test.vvp
-BAND    ?= 5
-VTUNE   ?= 0.6
-SIM     := signoff sim $(CONFIG)
+SHELL     := /bin/bash
+PYTHON    ?= python3
+CONFIG    := signoff/akavco.toml
+CROSSINGS := benches/crossings.toml
+IMAGE     := build/rtl/akavco_test.vvp
+BAND      ?= 5
+VTUNE     ?= 0.6
+SIM       := signoff sim $(CONFIG)
+CORNERS   := typical slow_cold fast_hot
+CROSSING_CORNERS := slow_hot fast_cold slow_bcs fast_wcs
+CROSSING_BENCHES := tuning startup squarer divider sampler
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS       := build/layout/qvco_core.gds
+EXTRACTED := build/extracted/qvco_core_merged.spice
 
-.PHONY: all rtl test typ testmode corners mc varactor check clean
+.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor layout check clean
 
-all: rtl
+all: rtl extracted
 
 # ----------------------------------------------------------------------------
 # Test logic image for d_cosim
@@ -31,34 +39,71 @@ test:
 # ----------------------------------------------------------------------------
 # Whole macro at typical, and the tester's view
 # ----------------------------------------------------------------------------
-typ: rtl
+typ: rtl extracted
+	mkdir -p build
 	$(SIM) whole --corner typical --samples 0 --out build/typ | tee build/typ.log
 	$(PYTHON) -m benches.summary build/typ
 
 testmode:
 	@$(PYTHON) -m benches.testmode_args "$(BAND)" "$(VTUNE)"
-	$(MAKE) rtl
+	$(MAKE) rtl extracted
 	$(SIM) whole --corner typical --samples 0 --at band=$(BAND) --at vtune=$(VTUNE) \
 	    --out build/testmode | tee build/testmode.log
 	$(PYTHON) -m benches.summary --testmode build/testmode
 
 # ----------------------------------------------------------------------------
-# Corner and mismatch runs outside CI
+# Corner, mismatch and crossing runs outside CI
 # ----------------------------------------------------------------------------
-corners: rtl
-	$(SIM) tuning startup wrongmode order whole squarer --samples 0 --out build/corners \
+corners: rtl extracted
+	$(SIM) tuning startup wrongmode order whole dead squarer --samples 0 --out build/corners \
 	    | tee build/corners.log
 
-mc: rtl
-	$(SIM) startup --corner typical --samples 20 --out build/mc | tee build/mc.log
+# 20 fixed seeds of the start-up bench at each locked corner
+mc: extracted
+	@mkdir -p build; set -eo pipefail; for corner in $(CORNERS); do \
+	    $(SIM) startup --corner $$corner --samples 20 --out build/mc/$$corner \
+	        | tee build/mc.$$corner.log; \
+	done
+	$(PYTHON) -m benches.spread $(addprefix build/mc/,$(CORNERS)) | tee build/mc.log
+
+# each block's shortest bench at the four crossings
+crossings: rtl extracted
+	@mkdir -p build; set -eo pipefail; for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner | tee build/crossings.$$corner.log; \
+	done
 
 varactor:
 	$(SIM) varactor --out build/varactor | tee build/varactor.log
 
 # ----------------------------------------------------------------------------
+# Drawn core: layout, extraction with joined fingers, sign-off on it
+# ----------------------------------------------------------------------------
+gds: $(GDS)
+
+$(GDS): layout/qvco_core.py cells/qvco_core.spice
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/qvco_core.py -rd png=build/layout/qvco_core.png
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/merge_fingers.py
+	signoff extract layout/extract.toml qvco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice $@
+
+# The layout picture in doc/ is remade only here.
+layout: rtl
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/qvco_core.py
+	signoff extract layout/extract.toml qvco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice $(EXTRACTED)
+	signoff run signoff/qvco_core.toml
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
 # Tests, then sign-off of every configuration
 # ----------------------------------------------------------------------------
-check: rtl test
+check: rtl extracted test
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; signoff run $$config; \

@@ -1,5 +1,5 @@
 # ============================================================================
-# common.py   Macro fixture, ngspice runner and band search
+# common.py   Bench fixture, ngspice runner and band search
 # ============================================================================
 
 import os
@@ -8,22 +8,40 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import figures
+import numpy as np
+
+from measure import figures, oscillation
 from measure.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELL = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INCLUDE = ROOT / "benches/include"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# Levels above the leaf cells that signoff supplies
-UPPER_CELLS = [ROOT / "cells/tspc_div8.spice", ROOT / "cells/akavco.spice"]
+# The core with its squarers, the core alone, or the whole macro. The macro's levels above
+# the leaf cells are not listed to signoff, so they are included here.
+FIXTURES = {
+    "core":  {"file": "core_fixture.sp", "subckt": "akavco_core_fixture",
+              "upper": [], "core": "xfix.xcore"},
+    "alone": {"file": "core_alone.sp", "subckt": "akavco_core_alone",
+              "upper": [], "core": "xfix.xcore"},
+    "macro": {"file": "macro_fixture.sp", "subckt": "akavco_macro_fixture",
+              "upper": [ROOT / "cells/tspc_div8.spice", ROOT / "cells/akavco.spice"],
+              "core": "xfix.xdut.xcore"},
+}
 
 TARGET_HZ = 403e6
 SEARCH_STOP = 130e-9
 SEARCH_FROM_CYCLE = 25
 SEARCH_CYCLES = 20
 OPTIONS = ".option method=trap reltol=1e-3"
+NODES = list(oscillation.NODES)
+
+# Running start: both tanks are kicked from the operating point, Q a quarter
+# cycle after I, so the I-leading mode starts near its final amplitude.
+RUN_KICK = 0.5e-9
+RUN_KICK_V = 0.3
+NODE_CAP = 1.55e-12
+FIRST_NS = 10e-9
 
 
 class BenchError(RuntimeError):
@@ -50,7 +68,7 @@ def figure(name, value, digits=4):
 class Run:
     """One corner and sample, as signoff sets it up for a command bench."""
 
-    def __init__(self):
+    def __init__(self, kind):
         try:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -59,14 +77,23 @@ class Run:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         except KeyError as missing:
             raise BenchError(f"{missing} is not set; run this bench through signoff") from None
+        if not os.environ.get("PDK_ROOT"):
+            raise BenchError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+        osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        if not osdi.is_dir():
+            raise BenchError(f"no IHP SG13G2 OSDI models in {osdi}")
+        self.kind = kind
+        self.fixture = FIXTURES[kind]
+        self.core = self.fixture["core"]
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.dir.mkdir(parents=True, exist_ok=True)
         lines = ["set num_threads=1", "set ng_nomodcheck"]
-        lines += [f"osdi {PDK / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+        lines += [f"osdi {osdi / name}" for name in OSDI]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def cells(self, replace=None):
-        text = self.netlist + "".join("\n" + path.read_text() for path in UPPER_CELLS)
+        files = [INCLUDE / "tank.sp", INCLUDE / self.fixture["file"], *self.fixture["upper"]]
+        text = self.netlist + "".join("\n" + path.read_text() for path in files)
         for old, new in (replace or {}).items():
             if text.count(old) != 1:
                 raise BenchError(f"{old!r} found {text.count(old)} times in the cells, not once")
@@ -74,16 +101,7 @@ class Run:
         return text
 
     def simulate(self, name, body, outputs=(), replace=None):
-        deck = "\n".join([
-            f"* {name}",
-            self.header,
-            self.cells(replace),
-            f".include {STDCELL}",
-            OPTIONS,
-            body,
-            ".end",
-            "",
-        ])
+        deck = "\n".join([f"* {name}", self.header, self.cells(replace), OPTIONS, body, ".end", ""])
         (self.dir / f"{name}.sp").write_text(deck)
         for output in outputs:
             (self.dir / output).unlink(missing_ok=True)
@@ -94,7 +112,7 @@ class Run:
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} in {name}; see {name}.log")
         for fatal in ("Timestep too small", "simulation aborted", "Transient op failed",
-                      "no such vector", "fatal error"):
+                      "no such vector", "fatal error", "unknown subckt"):
             if fatal.lower() in text.lower():
                 raise BenchError(f"{name}: ngspice says '{fatal}'; see {name}.log")
         for output in outputs:
@@ -106,8 +124,22 @@ class Run:
         return read_wrdata(self.dir / name, vectors, until=until)
 
 
+def main(bench, kind="core"):
+    try:
+        run = Run(kind)
+        bench(run)
+        # ngspice runs are this process's children, so their user time is the bench's
+        figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 5)
+    except (BenchError, WaveformError) as error:
+        log(f"error: {error}")
+        sys.exit(1)
+    finally:
+        if FIGURES and "run" in locals():
+            (run.dir / "figures.txt").write_text("\n".join(FIGURES) + "\n")
+
+
 # ----------------------------------------------------------------------------
-# Fixture
+# Stimulus
 # ----------------------------------------------------------------------------
 
 def bits(code):
@@ -120,77 +152,41 @@ def pwl(*points):
     return "pwl(" + " ".join(f"{t:g} {v:g}" for t, v in points) + ")"
 
 
-def fixture(vdd, code, vtune, en, test_en, kick=None, tank_ic=None, vdd_tank=None):
-    """The macro with its tank, pads, mixer gates and real drivers.
+def kick(name, plus, minus, charge, start, width=0.1e-9):
+    """Differential charge into plus and out of minus, as a short current pulse."""
+    current = charge / width
+    return f"{name} {minus} {plus} pulse(0 {current:g} {start:g} 20p 20p {width - 40e-12:g})"
 
-    en and test_en are PWL strings or numbers; kick is the time of the 10 uV
-    differential kick on the I tank; tank_ic sets inductor currents and node
-    voltages at time zero.
-    """
+
+def running_kicks():
+    charge = RUN_KICK_V * NODE_CAP
+    quarter = 0.25 / TARGET_HZ
+    return [kick("irun_i", "ip", "in", charge, RUN_KICK),
+            kick("irun_q", "qp", "qn", charge, RUN_KICK + quarter)]
+
+
+def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False):
+    """Supplies, stimulus and the fixture instance; en and test_en are PWL strings or levels."""
+    vdd = run.vdd
     vdd_tank = vdd if vdd_tank is None else vdd_tank
-    tank_ic = tank_ic or {}
     lines = [
-        "* supplies: macro pin and centre taps on vdd, drivers on vdrv",
+        "* macro pin and centre taps on vdd, drivers on vdrv",
         f"vdd vdd 0 {vdd_tank}",
         f"vdrv vdrv 0 {vdd}",
         f"vmix vmix 0 {vdd - 0.4}",
         "",
-        "* tank: 100 nH halves with Q 30 at 403 MHz, pad, two mixer gates",
-        ".subckt tank_load node vmix",
-        "xpad node 0 cparasitic c=0.25p",
-        "xmixa da node sa 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=12p ad=12p ps=50u pd=50u",
-        "xmixb db node sb 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=12p ad=12p ps=50u pd=50u",
-        "rda da vmix 1k",
-        "rsa sa vmix 1k",
-        "rdb db vmix 1k",
-        "rsb sb vmix 1k",
-        ".ends tank_load",
-    ]
-    for node in ("ip", "in", "qp", "qn"):
-        current = tank_ic.get(f"i_{node}")
-        ic = f" ic={current:g}" if current is not None else ""
-        lines += [
-            f"l{node} vdd n{node} 100n{ic}",
-            f"r{node} n{node} {node} 8.44",
-            f"xload{node} {node} vmix tank_load",
-        ]
-    voltages = {k: v for k, v in tank_ic.items() if not k.startswith("i_")}
-    if voltages:
-        lines.append(".ic " + " ".join(f"v({k})={v:g}" for k, v in voltages.items()))
-
-    lines += [
-        "",
-        "* vtune through 1 kohm with 100 pF at the pin",
+        "* stimulus at logic levels",
         f"vvt vts 0 {vtune}",
-        "rvt vts vtune 1k",
-        "cvt vtune 0 100p",
-        "",
-        "* controls through standard cells",
         f"ven ens 0 {en}",
-        "xben en ens vdrv 0 sg13g2_buf_2",
         f"vte tes 0 {test_en}",
-        "xbte test_en tes vdrv 0 sg13g2_buf_2",
     ]
-    for bit, value in enumerate(bits(code)):
-        lines += [f"vb{bit} bs{bit} 0 {value * vdd}",
-                  f"xbb{bit} band{bit} bs{bit} vdrv 0 sg13g2_buf_1"]
-    if kick is not None:
-        # 8 nA for 1 ns moves ip up and in down by 5 uV each
-        lines.append(f"ikick in ip pulse(0 8n {kick:g} 0.1n 0.1n 1n)")
-    lines += [
-        "",
-        "xdut ip in qp qn vtune en band0 band1 band2 test_en div_out order_out vdd 0 akavco",
-        "xlddiv divbuf div_out vdrv 0 sg13g2_buf_2",
-        "xldord ordbuf order_out vdrv 0 sg13g2_buf_2",
-    ]
+    lines += [f"vb{bit} bs{bit} 0 {value * vdd}" for bit, value in enumerate(bits(code))]
+    if running:
+        lines += running_kicks()
+    outputs = " div_out order_out" if run.kind == "macro" else ""
+    lines += ["", f"xfix ip in qp qn vts ens tes bs0 bs1 bs2{outputs} vdd vdrv vmix "
+                  f"{run.fixture['subckt']}"]
     return "\n".join(lines)
-
-
-def running_ic(vdd, swing=0.4):
-    """Tank state for I leading Q: I at a voltage peak, Q at a current peak."""
-    current = swing / (2 * 3.14159 * TARGET_HZ * 100e-9)
-    return {"ip": vdd + swing, "in": vdd - swing, "qp": vdd, "qn": vdd,
-            "i_qp": current, "i_qn": -current}
 
 
 def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50p"):
@@ -214,26 +210,39 @@ def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50
 # Short runs from a running tank
 # ----------------------------------------------------------------------------
 
-def short_frequency(run, code, vtune, label, vdd_tank=None):
-    """Frequency of a 20-cycle stretch after 25 cycles, started from a running tank."""
-    vectors = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
-    body = fixture(run.vdd, code, vtune, run.vdd, 0, tank_ic=running_ic(run.vdd),
-                   vdd_tank=vdd_tank)
+def short_run(run, code, vtune, label, vdd_tank=None, stress=False):
+    """A 20-cycle stretch after 25 cycles of a running start.
+
+    Returns the frequency, Q's lag, the settled amplitude, the largest
+    excursion from the supply in the first 10 ns over that amplitude, and the
+    stress figures when asked for.
+    """
+    body = fixture(run, code, vtune, run.vdd, 0, vdd_tank=vdd_tank, running=True)
     wrfile = f"{label}.txt"
-    run.simulate(label, body + "\n" + transient(SEARCH_STOP, vectors, wrfile), [wrfile])
-    wave = run.waveform(wrfile, vectors, SEARCH_STOP)
+    saved, extra = (stress_vectors(run), stress_control(run, SEARCH_STOP - 50e-9)) if stress \
+        else ((), ())
+    text = run.simulate(label, body + "\n" + transient(SEARCH_STOP, NODES, wrfile, saved, extra),
+                        [wrfile])
+    wave = run.waveform(wrfile, NODES, SEARCH_STOP)
     i_diff = wave["v(ip)"] - wave["v(in)"]
-    q_diff = wave["v(qp)"] - wave["v(qn)"]
     edges = figures.crossings(wave.time, i_diff)
     last = SEARCH_FROM_CYCLE + SEARCH_CYCLES
     if len(edges) <= last:
         raise BenchError(f"{label}: only {len(edges)} cycles in the short run")
     frequency = SEARCH_CYCLES / (edges[last] - edges[SEARCH_FROM_CYCLE])
-    settled = wave.window(edges[SEARCH_FROM_CYCLE], edges[last])
-    lag = figures.phase_lag_deg(settled.time, settled["v(ip)"] - settled["v(in)"],
-                                settled["v(qp)"] - settled["v(qn)"])
-    log(f"{label}: code {code} vtune {vtune:.3f} V: {frequency / 1e6:.3f} MHz, Q lags {lag:.1f} deg")
-    return frequency
+    settled = oscillation.settled(wave, (edges[SEARCH_FROM_CYCLE], edges[last]), 0.0)
+    supply = run.vdd if vdd_tank is None else vdd_tank
+    first = wave.window(0.0, FIRST_NS)
+    excursion = max(float(np.max(np.abs(first[node] - supply))) for node in NODES)
+    log(f"{label}: code {code} vtune {vtune:.3f} V: {frequency / 1e6:.3f} MHz, "
+        f"Q lags {settled.lag_deg:.1f} deg, amplitude {settled.amplitude:.3f} V, "
+        f"first 10 ns within {excursion:.3f} V of the supply")
+    return {"frequency": frequency, "lag": settled.lag_deg, "amplitude": settled.amplitude,
+            "excursion_ratio": excursion / settled.amplitude, "text": text}
+
+
+def short_frequency(run, code, vtune, label, vdd_tank=None):
+    return short_run(run, code, vtune, label, vdd_tank)["frequency"]
 
 
 def nearest_band(run, vtune=0.6, target=TARGET_HZ):
@@ -259,89 +268,6 @@ def nearest_band(run, vtune=0.6, target=TARGET_HZ):
     return best, at(best)
 
 
-def main(bench):
-    try:
-        run = Run()
-        bench(run)
-        # ngspice runs are this process's children, so their user time is the bench's
-        figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 5)
-    except (BenchError, WaveformError) as error:
-        log(f"error: {error}")
-        sys.exit(1)
-    finally:
-        if FIGURES and "run" in locals():
-            (run.dir / "figures.txt").write_text("\n".join(FIGURES) + "\n")
-
-
-# ----------------------------------------------------------------------------
-# Device stress
-# ----------------------------------------------------------------------------
-
-CORE = "xdut.xcore"
-STRESS = {
-    "cross_i":    [("vgd", f"v(in)-v(ip)"), ("vds", f"v(ip)-v({CORE}.si)"),
-                   ("vgd", f"v(ip)-v(in)"), ("vds", f"v(in)-v({CORE}.si)")],
-    "couple_i":   [("vgd", f"v({CORE}.gqp)-v(ip)"), ("vds", f"v(ip)-v({CORE}.sci)"),
-                   ("vgd", f"v({CORE}.gqn)-v(in)"), ("vds", f"v(in)-v({CORE}.sci)")],
-    "cross_q":    [("vgd", f"v(qn)-v(qp)"), ("vds", f"v(qp)-v({CORE}.sq)"),
-                   ("vgd", f"v(qp)-v(qn)"), ("vds", f"v(qn)-v({CORE}.sq)")],
-    "couple_q":   [("vgd", f"v({CORE}.gin)-v(qp)"), ("vds", f"v(qp)-v({CORE}.scq)"),
-                   ("vgd", f"v({CORE}.gip)-v(qn)"), ("vds", f"v(qn)-v({CORE}.scq)")],
-    "tail_switch": [("vgd", f"v({CORE}.enx)-v({CORE}.ti)"), ("vds", f"v({CORE}.ti)"),
-                    ("vgd", f"v({CORE}.enx)-v({CORE}.tci)"), ("vds", f"v({CORE}.tci)")],
-    "band_switch": [(kind, expression) for bit in range(3) for kind, expression in (
-                    ("vgd", f"v({CORE}.b{bit}on)-v({CORE}.xbki.xbit{bit}.x)"),
-                    ("vds", f"v({CORE}.xbki.xbit{bit}.x)-v({CORE}.xbki.xbit{bit}.y)"),
-                    ("vgd", f"v({CORE}.b{bit}on)-v({CORE}.xbki.xbit{bit}.y)"))],
-    "varactor":   [("vox", "v(ip)-v(vtune)"), ("vox", "v(qn)-v(vtune)")],
-}
-
-
-def stress_control(start):
-    """Control lines that echo the largest magnitude of each stress term after start."""
-    lines = []
-    for group, terms in STRESS.items():
-        for number, (kind, expression) in enumerate(terms):
-            lines += [f"let stress_tmp = abs({expression})",
-                      f"meas tran stress_val max stress_tmp from={start:g}",
-                      f'echo "stress {group} {kind} {number} $&stress_val"']
-    return lines
-
-
-def stress_vectors():
-    vectors = set()
-    for terms in STRESS.values():
-        for _, expression in terms:
-            for part in expression.replace("-", " ").split():
-                if part.startswith("v("):
-                    vectors.add(part)
-    return sorted(vectors)
-
-
-def report_stress(text):
-    worst = {}
-    for line in text.splitlines():
-        if line.startswith("stress "):
-            _, group, kind, _, value = line.split()
-            key = f"{group}_{kind}"
-            worst[key] = max(worst.get(key, 0.0), float(value))
-    expected = {f"{group}_{kind}" for group, terms in STRESS.items() for kind, _ in terms}
-    missing = expected - set(worst)
-    if missing:
-        raise BenchError(f"stress terms not measured: {sorted(missing)}")
-    for key in sorted(worst):
-        figure(f"stress_{key}_v", worst[key])
-    figure("stress_max_v", max(worst.values()))
-
-
-def mean_over(wave, name, start, stop):
-    """Time-weighted mean of a vector between start and stop."""
-    part = wave.window(start, stop)
-    span = part.time[-1] - part.time[0]
-    values = part[name]
-    return float(((values[1:] + values[:-1]) * 0.5 * (part.time[1:] - part.time[:-1])).sum() / span)
-
-
 def trim_vtune(run, code, target=TARGET_HZ, start=0.6, iterations=4):
     """Secant search of vtune for target; limited by count, not by time."""
     points = [(start, short_frequency(run, code, start, "trim0"))]
@@ -354,3 +280,104 @@ def trim_vtune(run, code, target=TARGET_HZ, start=0.6, iterations=4):
         vtune = min(1.2, max(0.0, v1 + (target - f1) * (v1 - v0) / (f1 - f0)))
         points.append((vtune, short_frequency(run, code, vtune, f"trim{step}")))
     return min(points, key=lambda point: abs(point[1] - target))
+
+
+def mean_over(wave, name, start, stop):
+    """Time-weighted mean of a vector between start and stop."""
+    part = wave.window(start, stop)
+    span = part.time[-1] - part.time[0]
+    values = part[name]
+    return float(((values[1:] + values[:-1]) * 0.5 * (part.time[1:] - part.time[:-1])).sum() / span)
+
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+# Gate-drain, gate-source and drain-source of every pair device and tail
+# switch, both banks' switches and pull-downs, and each varactor's gate to
+# well. Terminals are (drain, gate, source) node names inside the core.
+
+PAIRS = {
+    "cross_i":  [("ip", "in", "si"), ("in", "ip", "si")],
+    "couple_i": [("ip", "gqp", "sci"), ("in", "gqn", "sci")],
+    "cross_q":  [("qp", "qn", "sq"), ("qn", "qp", "sq")],
+    "couple_q": [("qp", "gin", "scq"), ("qn", "gip", "scq")],
+    "tail_switch": [("ti", "enx", None), ("tci", "enx", None), ("tq", "enx", None),
+                    ("tcq", "enx", None)],
+}
+PORTS = {"ip", "in", "qp", "qn"}
+
+
+def stress_terms(run):
+    def node(name):
+        if name is None:
+            return None
+        return f"v({name})" if name in PORTS else f"v({run.core}.{name})"
+
+    def difference(a, b):
+        return a if b is None else f"{a}-{b}"
+
+    terms = {}
+    for group, devices in PAIRS.items():
+        terms[group] = []
+        for drain, gate, source in devices:
+            d, g, s = node(drain), node(gate), node(source)
+            terms[group] += [("vgd", f"{g}-{d}"), ("vgs", difference(g, s)),
+                             ("vds", difference(d, s))]
+    terms["band_switch"] = []
+    for bank in ("xbki", "xbkq"):
+        for bit in range(3):
+            x, y = node(f"{bank}.xbit{bit}.x"), node(f"{bank}.xbit{bit}.y")
+            on = node(f"b{bit}on")
+            terms["band_switch"] += [("vgd", f"{on}-{x}"), ("vgd", f"{on}-{y}"),
+                                     ("vds", f"{x}-{y}"), ("vds", x), ("vds", y)]
+    terms["varactor"] = [("vox", f"v({tank})-v(xfix.vtune)") for tank in ("ip", "in", "qp", "qn")]
+    return terms
+
+
+def stress_control(run, start):
+    """Control lines that echo the largest magnitude of each stress term after start."""
+    lines = []
+    for group, terms in stress_terms(run).items():
+        for number, (kind, expression) in enumerate(terms):
+            lines += ["let stress_val = -1",
+                      f"let stress_tmp = abs({expression})",
+                      f"meas tran stress_val max stress_tmp from={start:g}",
+                      f'echo "stress {group} {kind} {number} $&stress_val"']
+    return lines
+
+
+def stress_vectors(run):
+    vectors = set()
+    for terms in stress_terms(run).values():
+        for _, expression in terms:
+            for part in expression.split("-"):
+                if part.startswith("v("):
+                    vectors.add(part)
+    return sorted(vectors)
+
+
+def stress_figures(run, text):
+    """Largest value of each stress group and kind, from the echoed lines."""
+    worst, seen = {}, set()
+    for line in text.splitlines():
+        if line.startswith("stress "):
+            _, group, kind, number, value = line.split()
+            if float(value) < 0:
+                raise BenchError(f"stress {group} {kind} {number} was not measured")
+            key = f"{group}_{kind}"
+            seen.add((group, int(number)))
+            worst[key] = max(worst.get(key, 0.0), float(value))
+    expected = {(group, number) for group, terms in stress_terms(run).items()
+                for number in range(len(terms))}
+    if expected - seen:
+        raise BenchError(f"stress terms not measured: {sorted(expected - seen)[:5]}")
+    return worst
+
+
+def report_stress(run, text, prefix="stress"):
+    worst = stress_figures(run, text)
+    for key in sorted(worst):
+        figure(f"{prefix}_{key}_v", worst[key])
+    figure(f"{prefix}_max_v", max(worst.values()))
+    return worst

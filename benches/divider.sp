@@ -3,8 +3,6 @@ TSPC divide-by-eight testbench
 * divider.sp   Divide-by-eight function, current and clock load
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * tspc_div8 is the level above the listed tspc_div2 cell
 .include cells/tspc_div8.spice
 
@@ -15,8 +13,12 @@ TSPC divide-by-eight testbench
 .param ten_on   = 10n
 .param ten_off  = 140n
 .param tclk_off = {1n + (floor(139n/tper) + 0.75)*tper}
+.param nclk     = 1000
+.param vpark    = 0
+.param tpark    = 1
 .csparam vdd_ctl  = {vdd}
 .csparam tper_ctl = {tper}
+.csparam tedge_ctl = {tedge}
 
 .option method=gear
 
@@ -29,7 +31,7 @@ vdrv   vdrv    0 {vdd}
 * ----------------------------------------------------------------------------
 * Clock and enable drivers
 * ----------------------------------------------------------------------------
-vclk   clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {duty*tper-tedge} {tper})
+vclk   clk_src 0 pulse(0 {vdd} 1n {tedge} {tedge} {duty*tper-tedge} {tper} {nclk})
 
 * Stop the clock in a low phase after en falls so that the leakage window
 * holds no switching charge.
@@ -38,9 +40,10 @@ xgclk  clk_gated clk_src run vdrv 0 sg13g2_and2_1
 xbclk  clk_buf clk_gated vdrv 0 sg13g2_buf_2
 
 * The squarer's other loads sit ahead of the sense source, so clk_cin_ff
-* counts only the divider's own charge.
+* counts only the divider's own charge. In the idle runs the same source lifts
+* the stopped clock to the level an idle squarer can leave on it.
 xcsq   clk_buf 0 cparasitic c=10f
-vsense clk_buf clk 0
+vsense clk_buf clk pwl(0 0 {tpark} 0 {tpark+tedge} {-vpark})
 
 ven    en_src 0 pwl(0 0 {ten_on} 0 {ten_on+tedge} {vdd} {ten_off} {vdd} {ten_off+tedge} 0)
 xben   en en_src vdrv 0 sg13g2_buf_2
@@ -133,6 +136,63 @@ echo "fout_mhz = $&fout_mhz"
 echo "idd_ua = $&idd_ua"
 echo "ileak_na = $&ileak_na"
 echo "clk_cin_ff = $&clk_cin_ff"
+
+* idle clock with the divider enabled
+* Each run clocks the divider through several output periods, stops the
+* clock in its low phase and lifts it to an idle level for 4 us. The levels
+* are the squarer's parked output and 60 mV. The two stop counts differ by 7,
+* so every stage is parked once in each state.
+* Edges are counted on the raw time points, because a when measure that finds
+* no crossing fails and keeps its old value. The loop's vectors are made in
+* the constant plot, which stays visible from every later run.
+setplot const
+let vh_idle    = vdd_ctl/2
+let tper_idle  = tper_ctl
+let vpark_runs = vector(4)
+let nclk_runs  = vector(4)
+let vpark_runs[0] = 1e-3
+let vpark_runs[1] = 1e-3
+let vpark_runs[2] = 60e-3
+let vpark_runs[3] = 60e-3
+let nclk_runs[0]  = 44
+let nclk_runs[1]  = 51
+let nclk_runs[2]  = 44
+let nclk_runs[3]  = 51
+let idle_edges = 0
+let run_bad = 0
+let m = 0
+while m < 4
+  let vp = vpark_runs[m]
+  let nc = nclk_runs[m]
+  let tp = 1e-9 + nc*tper_idle
+  let tend = tp + 4e-6
+  alterparam nclk     = $&nc
+  alterparam vpark    = $&vp
+  alterparam tpark    = $&tp
+  alterparam tclk_off = 1
+  alterparam ten_off  = 1
+  reset
+  save v(dout) v(clk)
+  tran 20p $&tend 0 1n
+  let n = length(time)
+  let high = v(dout) gt vh_idle
+  let rising = high[1,n-1] gt high[0,n-2]
+  let late = time[1,n-1] gt tp
+  let early = time[1,n-1] lt tp
+  let run_edges  = length(rising)*mean(rising*early)
+  let park_edges = length(rising)*mean(rising*late)
+  let vclk_idle  = v(clk)[n-1]
+  echo "idle run $&m: clock at $&vclk_idle V, $&run_edges edges running, $&park_edges idle"
+  if run_edges < 4
+    let run_bad = 1
+  end
+  let idle_edges = idle_edges + park_edges
+  let m = m + 1
+end
+if run_bad
+  let idle_edges = 99
+end
+echo "idle_edges = $&idle_edges"
 .endc
 
 .end

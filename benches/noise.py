@@ -3,13 +3,13 @@
 # ============================================================================
 
 import math
+import os
 
 import numpy as np
 
 from measure import figures
 
-from .common import (BenchError, SEARCH_STOP, figure, fixture, log, main, nearest_band,
-                     running_ic)
+from .common import BenchError, SEARCH_STOP, figure, fixture, log, main, nearest_band
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 100e3
@@ -18,13 +18,12 @@ POINTS = 801
 
 
 def kelvin():
-    import os
     return float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
 
 def tank_response(run, code):
     """Differential impedance of the I tank with the core off: loaded Q and Rp."""
-    body = fixture(run.vdd, code, 0.6, 0, 0) + "\niac in ip dc 0 ac 1"
+    body = fixture(run, code, 0.6, 0, 0) + "\niac in ip dc 0 ac 1"
     control = "\n".join([
         f".ac lin {POINTS} {SPAN[0]:g} {SPAN[1]:g}",
         ".control",
@@ -56,7 +55,7 @@ def tank_response(run, code):
 
 def noise_current(run, code, frequency):
     """Differential noise current density at the I tank, core on at its operating point."""
-    body = fixture(run.vdd, code, 0.6, run.vdd, 0) + "\niac in ip dc 0 ac 1"
+    body = fixture(run, code, 0.6, run.vdd, 0) + "\niac in ip dc 0 ac 1"
     control = "\n".join([
         f".noise v(ip,in) iac lin 1 {frequency:g} {frequency:g}",
         ".control",

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from .common import figure, fixture, log, main, nearest_band, pwl, running_ic, transient
+from .common import figure, fixture, log, main, nearest_band, pwl, transient
 
 STOP = 200e-9
 SAMPLE = (150e-9, 200e-9)
@@ -16,7 +16,7 @@ SWAPPED = {"xsqqp qp sqqp": "xsqqp qn sqqp", "xsqqn qn sqqn": "xsqqn qp sqqn"}
 
 def order_bit(run, code, label, replace=None):
     test_en = pwl((0, 0), (20e-9, 0), (20.1e-9, run.vdd))
-    body = fixture(run.vdd, code, 0.6, run.vdd, test_en, tank_ic=running_ic(run.vdd))
+    body = fixture(run, code, 0.6, run.vdd, test_en, running=True)
     vectors = ["v(order_out)"]
     run.simulate(label, body + "\n" + transient(STOP, vectors, f"{label}.txt"), [f"{label}.txt"],
                  replace=replace)
@@ -42,4 +42,4 @@ def bench(run):
 
 
 if __name__ == "__main__":
-    main(bench)
+    main(bench, "macro")

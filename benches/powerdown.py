@@ -12,12 +12,12 @@ CODE = 7
 def bench(run):
     # Every band bit on is the leakiest static state of the bank.
     vectors = ["i(vdd)"]
-    body = fixture(run.vdd, CODE, 0.6, 0, 0)
-    run.simulate("powerdown", body + "\n" + transient(STOP, vectors, "powerdown.txt", step="100p", maxstep="1n"),
-                 ["powerdown.txt"])
+    body = fixture(run, CODE, 0.6, 0, 0)
+    run.simulate("powerdown", body + "\n" + transient(STOP, vectors, "powerdown.txt", step="100p",
+                                                      maxstep="1n"), ["powerdown.txt"])
     wave = run.waveform("powerdown.txt", vectors, STOP)
     figure("idd_na", -mean_over(wave, "i(vdd)", *AVERAGE) * 1e9)
 
 
 if __name__ == "__main__":
-    main(bench)
+    main(bench, "macro")

@@ -3,7 +3,6 @@ TSPC flip-flop testbench
 * sampler.sp   Order flip-flop timing window, capture and leakage
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-3
 
 .param fclk     = 450e6

@@ -3,7 +3,6 @@ Squarer testbench
 * squarer.sp   Squarer loop margin, start-up, idle and input capacitance
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 .csparam vsupply = {vdd}
 

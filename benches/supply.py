@@ -2,8 +2,8 @@
 # supply.py   Supply current at 403 MHz with the test path idle
 # ============================================================================
 
-from .common import (figure, fixture, log, main, mean_over, nearest_band, running_ic,
-                     transient, trim_vtune)
+from .common import (figure, fixture, log, main, mean_over, nearest_band, transient,
+                     trim_vtune)
 
 STOP = 400e-9
 AVERAGE = (300e-9, 400e-9)
@@ -15,7 +15,7 @@ def bench(run):
     log(f"supply: code {code}, vtune {vtune:.3f} V for {frequency / 1e6:.3f} MHz")
 
     vectors = ["i(vdd)", "v(ip)", "v(in)"]
-    body = fixture(run.vdd, code, vtune, run.vdd, 0, tank_ic=running_ic(run.vdd))
+    body = fixture(run, code, vtune, run.vdd, 0, running=True)
     run.simulate("supply", body + "\n" + transient(STOP, vectors, "supply.txt"), ["supply.txt"])
     wave = run.waveform("supply.txt", vectors, STOP)
     # the macro pin and both centre taps are on vdd, so one source carries it all
@@ -28,4 +28,4 @@ def bench(run):
 
 
 if __name__ == "__main__":
-    main(bench)
+    main(bench, "macro")

@@ -11,8 +11,6 @@ xenb_n  enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xenb_p  enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenx_n  enx  enb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xenx_p  enx  enb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* four tail switches and the bias divider hang on enx
-xwenx   enx vss cparasitic c=8f
 
 * ----------------------------------------------------------------------------
 * I stage
@@ -20,8 +18,10 @@ xwenx   enx vss cparasitic c=8f
 * cross-coupled pair: gm well above the loaded tank loss at slow_cold, L 0.2 for matching
 xm1   ip  in   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
 xm2   in  ip   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-* tail sets about 170 uA at typical; rppd so no tail device adds flicker noise
-xrti  si  ti   vss  rppd w=1u l=15u b=0
+* Tail sets about 140 uA at typical, rppd so no tail device adds flicker noise.
+* Longer than the first cut to hold the swing at fast_hot inside the varactor's
+* oxide rating at vtune 0.2 V.
+xrti  si  ti   vss  rppd w=1u l=18u b=0
 * enable switch: 20 mV drop at full current
 xsti  ti  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
@@ -29,7 +29,7 @@ xsti  ti  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd
 xm3   ip  gqp  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 xm4   in  gqn  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 * tail for 0.8 of the core current
-xrtci sci tci  vss  rppd w=1u l=19u b=0
+xrtci sci tci  vss  rppd w=1u l=22.8u b=0
 xstci tci enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
 * Coupling lag: the series resistor against the coupling gate gives about 25 degrees
@@ -42,13 +42,13 @@ xrlqn qn  gqn  vss  rppd w=0.5u l=15u b=0
 * ----------------------------------------------------------------------------
 xm5   qp  qn   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
 xm6   qn  qp   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-xrtq  sq  tq   vss  rppd w=1u l=15u b=0
+xrtq  sq  tq   vss  rppd w=1u l=18u b=0
 xstq  tq  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
 * coupling from I is crossed (qp driven by in), which sets the quadrature sense
 xm7   qp  gin  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 xm8   qn  gip  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-xrtcq scq tcq  vss  rppd w=1u l=19u b=0
+xrtcq scq tcq  vss  rppd w=1u l=22.8u b=0
 xstcq tcq enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 xrlin in  gin  vss  rppd w=0.5u l=15u b=0
 xrlip ip  gip  vss  rppd w=0.5u l=15u b=0
@@ -88,9 +88,6 @@ xb2an b2b  band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xb2ap b2b  band2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2bn b2on b2b   vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2bp b2on b2b   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwb0  b0on vss cparasitic c=6f
-xwb1  b1on vss cparasitic c=6f
-xwb2  b2on vss cparasitic c=6f
 
 xbki  ip in b0on b1on b2on mid0 mid1 mid2 vss qvco_bank
 xbkq  qp qn b0on b1on b2on mid0 mid1 mid2 vss qvco_bank
@@ -114,22 +111,14 @@ xrdb  db  vss  vss  rppd w=0.5u l=38u b=9
 xcmid mid vss  cap_cmim w=6u l=6u
 
 * ----------------------------------------------------------------------------
-* Trim and wire loads
+* Trim
 * ----------------------------------------------------------------------------
-* trim cmim centres the I-leading mode, which runs above f_LC
-xctip ip vss cap_cmim w=23u l=23u
-xctin in vss cap_cmim w=23u l=23u
-xctqp qp vss cap_cmim w=23u l=23u
-xctqn qn vss cap_cmim w=23u l=23u
-xwip  ip vss cparasitic c=25f
-xwin  in vss cparasitic c=25f
-xwqp  qp vss cparasitic c=25f
-xwqn  qn vss cparasitic c=25f
-xwsi  si vss cparasitic c=4f
-xwsq  sq vss cparasitic c=4f
-xwsci sci vss cparasitic c=4f
-xwscq scq vss cparasitic c=4f
-xwvt  vtune vss cparasitic c=20f
+* Centres the I-leading mode, which runs above f_LC. Sized against the
+* extracted layout, whose wiring adds about 130 fF a tank node.
+xctip ip vss cap_cmim w=20.6u l=20.6u
+xctin in vss cap_cmim w=20.6u l=20.6u
+xctqp qp vss cap_cmim w=20.6u l=20.6u
+xctqn qn vss cap_cmim w=20.6u l=20.6u
 .ends qvco_core
 
 * ----------------------------------------------------------------------------
@@ -156,6 +145,4 @@ xpdy y  bon vss vss sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.29e-6} ad={wd*0.29
 * off bias: 200 kohm keeps the tank loss small
 xrbx x  mid vss rppd w=0.5u l=38u b=9
 xrby y  mid vss rppd w=0.5u l=38u b=9
-xwx  x  vss cparasitic c=2f
-xwy  y  vss cparasitic c=2f
 .ends qvco_bit

@@ -30,6 +30,11 @@ xmp2e  stage2 en     vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 xmn2   stage2 stage1 stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small because it idles near its trip point and draws current
 xmn2e  stack  en     vss   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ sets the deliberate offset with xmn2
 
+* The offset alone leaves stage2 near 0.83 V at the fast hot corner, where the
+* output PMOS conducts and out parks some 50 mV up. A weak PMOS fed back from
+* out lifts stage2 once out is low, so an idle tank parks out below 1 mV.
+xmp2k  stage2 out    vdd   vdd sg13_lv_pmos w=0.15u l=0.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long, so its hysteresis costs under 6% duty
+
 * output driver
 xmp3   out stage2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ sized for the 8 fF flip-flop load
 xmn3   out stage2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ half the PMOS width, as in the other stages

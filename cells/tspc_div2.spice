@@ -47,6 +47,22 @@ xn3c   q    clkb n3   vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.17p  ad=0.17p 
 xn3b   n3   b    vss  vss  sg13_lv_nmos w=0.50u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ same as xn3c
 
 * ----------------------------------------------------------------------------
+* Keepers
+* ----------------------------------------------------------------------------
+* With the clock stopped, the stage must hold every node at 85 C, in either
+* clock phase. The pull-down on b returns through n2, so it only acts while
+* clkb is high and never fights the precharge.
+xkqp   q    out  vddg vdd  sg13_lv_pmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds q high while clkb is low
+xkqn   q    out  n3   vss  sg13_lv_nmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds q low, lets go as b falls
+xkbp   b    q    vddg vdd  sg13_lv_pmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds b high after a stays low
+xkbn   b    q    n2   vss  sg13_lv_nmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds b low once a has fallen
+
+* Node a is only left floating low, so a leaker holds it. A keeper gated by
+* out discharged a high a before b had evaluated on the slow clkb edges of
+* the later stages, and the stage missed toggles.
+xlka   a    vddg vss  vss  sg13_lv_nmos w=0.15u l=10.0u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ about 1 uA, far above the leakage of xp1c
+
+* ----------------------------------------------------------------------------
 * Output inverter
 * ----------------------------------------------------------------------------
 xpo    out  q    vddg vdd  sg13_lv_pmos w=0.50u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives next clock input or a buf_2 and wire

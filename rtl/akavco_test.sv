@@ -12,7 +12,8 @@ module akavco_test (
     input  logic       order_in,
     output logic [7:0] count,
     output logic       order,
-    output logic       done
+    output logic       done,
+    output logic       window
 );
 
   // --------------------------------------------------------------------------
@@ -38,7 +39,6 @@ module akavco_test (
   logic       order_sync;
   state_t     state;
   logic [3:0] ticks;
-  logic       window;
   logic       clear;
 
   logic       accept;

@@ -5,7 +5,7 @@
 * levels against vss. The vdd pin is not loaded.
 
 .subckt akavco_test_cosim ref_clk rst_n start div_clk order_in
-+ count0 count1 count2 count3 count4 count5 count6 count7 order done vdd vss
++ count0 count1 count2 count3 count4 count5 count6 count7 order done window vdd vss
 
 * ----------------------------------------------------------------------------
 * Analog to digital
@@ -30,7 +30,8 @@ aadc [%vd(ref_clk vss) %vd(rst_n vss) %vd(start vss) %vd(div_clk vss) %vd(order_
 * and $ROOT is replaced with that folder before ngspice reads the deck.
 
 alogic [d_ref_clk d_rst_n d_start d_div_clk d_order_in]
-+ [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_order d_done]
++ [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_order d_done
++  d_window]
 + akavco_test_vlog
 
 .model akavco_test_vlog d_cosim
@@ -42,9 +43,11 @@ alogic [d_ref_clk d_rst_n d_start d_div_clk d_order_in]
 * Digital to analog
 * ----------------------------------------------------------------------------
 
-adac [d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_count7 d_order d_done]
+adac [d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_count7 d_order d_done
++  d_window]
 + [%vd(count0 vss) %vd(count1 vss) %vd(count2 vss) %vd(count3 vss) %vd(count4 vss)
-+  %vd(count5 vss) %vd(count6 vss) %vd(count7 vss) %vd(order vss) %vd(done vss)]
++  %vd(count5 vss) %vd(count6 vss) %vd(count7 vss) %vd(order vss) %vd(done vss)
++  %vd(window vss)]
 + akavco_test_dac
 
 .model akavco_test_dac dac_bridge

@@ -1,0 +1,110 @@
+# ============================================================================
+# testmode.py   Test logic in d_cosim and the test-mode sequence
+# ============================================================================
+
+import numpy as np
+
+from measure import figures
+
+from .common import NODES, ROOT, BenchError, fixture, log, pwl
+
+TEST = 0.1e-6
+REF_PERIOD = 200e-9
+CEILING = 7e-6
+AFTER_DONE = 100e-9
+
+IMAGE = ROOT / "build/rtl/akavco_test.vvp"
+COSIM = ROOT / "benches/include/akavco_test_cosim.inc"
+LOGIC = ["v(ref)", "v(start)", "v(done)", "v(order)", "v(window)"] + \
+    [f"v(count{k})" for k in range(8)]
+
+
+def logic_fixture(vdd, start):
+    """Reference, reset and start through standard cells, and the logic image."""
+    if not IMAGE.exists():
+        raise BenchError(f"{IMAGE.relative_to(ROOT)} is missing; build it with 'make rtl'")
+    include = COSIM.read_text().replace("$ROOT", str(ROOT))
+    return "\n".join([
+        include,
+        "* 5 MHz reference, reset and start through standard cells",
+        f"vref refs 0 pulse(0 {vdd} 0 50p 50p {REF_PERIOD / 2 - 50e-12:g} {REF_PERIOD:g})",
+        "xbref ref refs vdrv 0 sg13g2_buf_2",
+        f"vrst rsts 0 {pwl((0, 0), (20e-9, 0), (20.1e-9, vdd))}",
+        "xbrst rst_n rsts vdrv 0 sg13g2_buf_1",
+        f"vstart starts 0 {start}",
+        "xbstart start starts vdrv 0 sg13g2_buf_1",
+        "xlogic ref rst_n start div_out order_out count0 count1 count2 count3 count4",
+        "+ count5 count6 count7 order done window vdrv 0 akavco_test_cosim",
+    ])
+
+
+def control(written, wrfile, vdd, stop, stop_after_done, maxstep):
+    """Transient to stop, or to 100 ns after done where stop_after_done is set."""
+    lines = [
+        f".tran 20p {stop:g} 0 {maxstep}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "save " + " ".join(written),
+    ]
+    if stop_after_done:
+        lines += [
+            f"stop when v(done) > {0.75 * vdd:g}",
+            "run",
+            "let run_end = time[length(time)-1] + " + f"{AFTER_DONE:g}",
+            "delete all",
+            "stop when time > $&run_end",
+            "resume",
+        ]
+    else:
+        lines.append("run")
+    lines += [f"wrdata {wrfile} " + " ".join(written), ".endc"]
+    return "\n".join(lines)
+
+
+def read_result(wave, vdd, at):
+    index = int(np.searchsorted(wave.time, at))
+    if index >= len(wave.time):
+        raise BenchError(f"no result at {at * 1e6:.2f} us, past the end of the run")
+    high = lambda name: wave[name][index] > vdd / 2
+    count = sum(1 << k for k in range(8) if high(f"v(count{k})"))
+    return count, int(high("v(order)"))
+
+
+def simulate(run, code, vtune, en, start, label, stop, stop_after_done, maxstep="50p"):
+    """The macro from a running start with the logic; returns the waveform."""
+    vdd = run.vdd
+    test_en = pwl((0, 0), (TEST, 0), (TEST + 0.1e-9, vdd))
+    body = fixture(run, code, vtune, en, test_en, running=True)
+    written = NODES + LOGIC
+    deck = control(written, f"{label}.txt", vdd, stop, stop_after_done, maxstep)
+    run.simulate(label, body + "\n" + logic_fixture(vdd, start) + "\n" + deck, [f"{label}.txt"])
+    return run.waveform(f"{label}.txt", written, None)
+
+
+def windows(wave, vdd):
+    """Opening and closing times of every count window that the logic marked."""
+    opened = figures.crossings(wave.time, wave["v(window)"], vdd / 2, rising=True)
+    closed = figures.crossings(wave.time, wave["v(window)"], vdd / 2, rising=False)
+    pairs = []
+    for rise in opened:
+        later = closed[closed > rise]
+        if len(later):
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def i_cycles(wave, start, stop):
+    i_diff = wave["v(ip)"] - wave["v(in)"]
+    return figures.count_rising(wave.time, i_diff, 0.0, start, stop)
+
+
+def done_edges(wave, vdd):
+    return figures.crossings(wave.time, wave["v(done)"], vdd / 2)
+
+
+def describe(label, window, cycles, result=""):
+    log(f"{label}: window {window[0] * 1e6:.3f} to {window[1] * 1e6:.3f} us, "
+        f"{cycles} I cycles{result}")
