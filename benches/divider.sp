@@ -1,6 +1,6 @@
 TSPC divide-by-eight testbench
 * ============================================================================
-* divider.sp   Divide-by-eight function, current and clock load
+* divider.sp   Divide-by-eight function, current, clock load and idle hold
 * ============================================================================
 
 * tspc_div8 is the level above the listed tspc_div2 cell
@@ -12,13 +12,13 @@ TSPC divide-by-eight testbench
 .param tedge    = 60p
 .param ten_on   = 10n
 .param ten_off  = 140n
+.param ten_again = 1
 .param tclk_off = {1n + (floor(139n/tper) + 0.75)*tper}
 .param nclk     = 1000
 .param vpark    = 0
 .param tpark    = 1
 .csparam vdd_ctl  = {vdd}
 .csparam tper_ctl = {tper}
-.csparam tedge_ctl = {tedge}
 
 .option method=gear
 
@@ -45,7 +45,7 @@ xbclk  clk_buf clk_gated vdrv 0 sg13g2_buf_2
 xcsq   clk_buf 0 cparasitic c=10f
 vsense clk_buf clk pwl(0 0 {tpark} 0 {tpark+tedge} {-vpark})
 
-ven    en_src 0 pwl(0 0 {ten_on} 0 {ten_on+tedge} {vdd} {ten_off} {vdd} {ten_off+tedge} 0)
+ven    en_src 0 pwl(0 0 {ten_on} 0 {ten_on+tedge} {vdd} {ten_off} {vdd} {ten_off+tedge} 0 {ten_again} 0 {ten_again+tedge} {vdd})
 xben   en en_src vdrv 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
@@ -141,7 +141,12 @@ echo "clk_cin_ff = $&clk_cin_ff"
 * Each run clocks the divider through several output periods, stops the
 * clock in its low phase and lifts it to an idle level for 4 us. The levels
 * are the squarer's parked output and 60 mV. The two stop counts differ by 7,
-* so every stage is parked once in each state.
+* so every stage is parked once in each state. Rising edges are counted on
+* all three stage outputs, and an output left between 10% and 90% of the
+* supply at the end counts as one more. The last two runs also drop
+* en for 200 ns and raise it again with the clock parked, as the macro does
+* when test_en restarts a count on a dead tank. The stages then start from
+* their cleared state, and edges are only counted 20 ns after en rises.
 * Edges are counted on the raw time points, because a when measure that finds
 * no crossing fails and keeps its old value. The loop's vectors are made in
 * the constant plot, which stays visible from every later run.
@@ -151,9 +156,12 @@ let tper_idle  = tper_ctl
 let vpark_runs = vector(4)
 let nclk_runs  = vector(4)
 let vpark_runs[0] = 1e-3
-let vpark_runs[1] = 1e-3
-let vpark_runs[2] = 60e-3
+let vpark_runs[1] = 60e-3
+let vpark_runs[2] = 1e-3
 let vpark_runs[3] = 60e-3
+let restart_runs  = vector(4)
+let restart_runs[2] = 1
+let restart_runs[3] = 1
 let nclk_runs[0]  = 44
 let nclk_runs[1]  = 51
 let nclk_runs[2]  = 44
@@ -166,22 +174,41 @@ while m < 4
   let nc = nclk_runs[m]
   let tp = 1e-9 + nc*tper_idle
   let tend = tp + 4e-6
+  let toff = 1
+  let tagain = 2
+  let tcount = tp
+  if restart_runs[m]
+    let toff = tp + 10e-9
+    let tagain = toff + 200e-9
+    let tcount = tagain + 20e-9
+    let tend = tagain + 4e-6
+  end
   alterparam nclk     = $&nc
   alterparam vpark    = $&vp
   alterparam tpark    = $&tp
   alterparam tclk_off = 1
-  alterparam ten_off  = 1
+  alterparam ten_off  = $&toff
+  alterparam ten_again = $&tagain
   reset
-  save v(dout) v(clk)
+  save v(dout) v(clk) v(xdut.div2) v(xdut.div4)
   tran 20p $&tend 0 1n
   let n = length(time)
+  let late = time[1,n-1] gt tcount
+  let early = time[1,n-1] lt tp
   let high = v(dout) gt vh_idle
   let rising = high[1,n-1] gt high[0,n-2]
-  let late = time[1,n-1] gt tp
-  let early = time[1,n-1] lt tp
-  let run_edges  = length(rising)*mean(rising*early)
-  let park_edges = length(rising)*mean(rising*late)
-  let vclk_idle  = v(clk)[n-1]
+  let run_edges = length(rising)*mean(rising*early)
+  let park_edges = 0
+  foreach node xdut.div2 xdut.div4 dout
+    let high = v($node) gt vh_idle
+    let rising = high[1,n-1] gt high[0,n-2]
+    let park_edges = park_edges + length(rising)*mean(rising*late)
+    let vend = v($node)[n-1]
+    if (vend gt 0.1*vdd_ctl) & (vend lt 0.9*vdd_ctl)
+      let park_edges = park_edges + 1
+    end
+  end
+  let vclk_idle = v(clk)[n-1]
   echo "idle run $&m: clock at $&vclk_idle V, $&run_edges edges running, $&park_edges idle"
   if run_edges < 4
     let run_bad = 1

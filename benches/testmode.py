@@ -10,8 +10,19 @@ from .common import NODES, ROOT, BenchError, fixture, log, pwl
 
 TEST = 0.1e-6
 REF_PERIOD = 200e-9
-CEILING = 7e-6
 AFTER_DONE = 100e-9
+
+# done rises 23.5 reference cycles after a mid-cycle start: two synchroniser
+# flops, the accepting edge, the counter clear, the settle guard, the 16-cycle
+# window and the drain. The live run ends 100 ns after that, and a later done
+# fails the bench. ngspice's conditional stop was tried instead and cost 30%
+# more CPU.
+DONE_AFTER_START = 23.5 * REF_PERIOD
+LIVE_STOP = TEST + DONE_AFTER_START + AFTER_DONE
+
+# Only digital counts and the settled swing are judged with the logic, so the
+# step cap is 80 ps in every run of the macro with the logic.
+STEP = "80p"
 
 IMAGE = ROOT / "build/rtl/akavco_test.vvp"
 COSIM = ROOT / "benches/include/akavco_test_cosim.inc"
@@ -38,9 +49,8 @@ def logic_fixture(vdd, start):
     ])
 
 
-def control(written, wrfile, vdd, stop, stop_after_done, maxstep):
-    """Transient to stop, or to 100 ns after done where stop_after_done is set."""
-    lines = [
+def control(written, wrfile, stop, maxstep):
+    return "\n".join([
         f".tran 20p {stop:g} 0 {maxstep}",
         ".control",
         "set num_threads=1",
@@ -48,20 +58,10 @@ def control(written, wrfile, vdd, stop, stop_after_done, maxstep):
         "set wr_vecnames",
         "option numdgt=9",
         "save " + " ".join(written),
-    ]
-    if stop_after_done:
-        lines += [
-            f"stop when v(done) > {0.75 * vdd:g}",
-            "run",
-            "let run_end = time[length(time)-1] + " + f"{AFTER_DONE:g}",
-            "delete all",
-            "stop when time > $&run_end",
-            "resume",
-        ]
-    else:
-        lines.append("run")
-    lines += [f"wrdata {wrfile} " + " ".join(written), ".endc"]
-    return "\n".join(lines)
+        "run",
+        f"wrdata {wrfile} " + " ".join(written),
+        ".endc",
+    ])
 
 
 def read_result(wave, vdd, at):
@@ -73,15 +73,15 @@ def read_result(wave, vdd, at):
     return count, int(high("v(order)"))
 
 
-def simulate(run, code, vtune, en, start, label, stop, stop_after_done, maxstep="50p"):
+def simulate(run, code, vtune, en, start, label, stop, maxstep=STEP):
     """The macro from a running start with the logic; returns the waveform."""
     vdd = run.vdd
     test_en = pwl((0, 0), (TEST, 0), (TEST + 0.1e-9, vdd))
     body = fixture(run, code, vtune, en, test_en, running=True)
     written = NODES + LOGIC
-    deck = control(written, f"{label}.txt", vdd, stop, stop_after_done, maxstep)
+    deck = control(written, f"{label}.txt", stop, maxstep)
     run.simulate(label, body + "\n" + logic_fixture(vdd, start) + "\n" + deck, [f"{label}.txt"])
-    return run.waveform(f"{label}.txt", written, None)
+    return run.waveform(f"{label}.txt", written, stop)
 
 
 def windows(wave, vdd):

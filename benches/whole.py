@@ -13,7 +13,9 @@ from .common import (NODES, BenchError, figure, fixture, log, main, mean_over, n
 
 # The enable edge and normal mode run without the logic, and test mode then
 # runs with the logic from a running tank. The logic's bridges double the
-# number of time points, so they are kept out of the start-up run.
+# number of time points, so they are kept out of the start-up run. Both runs
+# share the 80 ps step cap, so the count and the normal-mode frequency carry
+# the same small numerical frequency error.
 
 ENABLE = 0.1e-6
 NORMAL = (1.6e-6, 1.75e-6)
@@ -38,8 +40,8 @@ def normal_mode(run, code, vtune):
     written = NODES + ["i(vdd)"]
     stop = NORMAL[1]
     text = run.simulate("normal", body + "\n" + transient(
-        stop, written, "normal.txt", stress_vectors(run), stress_control(run, NORMAL[0])),
-        ["normal.txt"])
+        stop, written, "normal.txt", stress_vectors(run), stress_control(run, NORMAL[0]),
+        maxstep=testmode.STEP), ["normal.txt"])
     wave = run.waveform("normal.txt", written, stop)
     result = oscillation.settled(wave, NORMAL, ENABLE)
     log(f"normal: {result.frequency / 1e6:.3f} MHz, amplitudes {result.amplitudes}, "
@@ -50,8 +52,9 @@ def normal_mode(run, code, vtune):
 def live_count(run, code, vtune):
     vdd = run.vdd
     start = pwl((0, 0), (testmode.TEST, 0), (testmode.TEST + 0.1e-9, vdd))
-    wave = testmode.simulate(run, code, vtune, vdd, start, "test", testmode.CEILING, True)
-    done = testmode.done_edges(wave, vdd)
+    wave = testmode.simulate(run, code, vtune, vdd, start, "test", testmode.LIVE_STOP)
+    # done must leave room for the read 50 ns after it
+    done = [t for t in testmode.done_edges(wave, vdd) if t + 60e-9 <= testmode.LIVE_STOP]
     marked = testmode.windows(wave, vdd)
     if not marked:
         raise BenchError("the logic never opened and closed its count window")
@@ -93,7 +96,7 @@ def bench(run):
     figure("order_bit", test["order"])
     figure("order_ok", 1 if (test["order"] == 1 and i_leads) else 0)
     figure("done_live", 1 if test["done"] is not None else 0)
-    figure("done_us", test["done"] * 1e6 if test["done"] is not None else testmode.CEILING * 1e6)
+    figure("done_us", test["done"] * 1e6 if test["done"] is not None else testmode.LIVE_STOP * 1e6)
     if math.isnan(normal.lag_deg):
         log("no quadrature phase in normal mode")
     report_stress(run, text)

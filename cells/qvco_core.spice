@@ -18,10 +18,10 @@ xenx_p  enx  enb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=
 * cross-coupled pair: gm well above the loaded tank loss at slow_cold, L 0.2 for matching
 xm1   ip  in   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
 xm2   in  ip   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-* Tail sets about 140 uA at typical, rppd so no tail device adds flicker noise.
-* Longer than the first cut to hold the swing at fast_hot inside the varactor's
+* Tail sets about 125 uA at typical, rppd so no tail device adds flicker noise.
+* 40% longer than the first cut to hold the swing at fast_hot inside the varactor's
 * oxide rating at vtune 0.2 V.
-xrti  si  ti   vss  rppd w=1u l=18u b=0
+xrti  si  ti   vss  rppd w=1u l=21u b=0
 * enable switch: 20 mV drop at full current
 xsti  ti  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
@@ -29,7 +29,7 @@ xsti  ti  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd
 xm3   ip  gqp  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 xm4   in  gqn  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 * tail for 0.8 of the core current
-xrtci sci tci  vss  rppd w=1u l=22.8u b=0
+xrtci sci tci  vss  rppd w=1u l=26.6u b=0
 xstci tci enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
 * Coupling lag: the series resistor against the coupling gate gives about 25 degrees
@@ -42,13 +42,13 @@ xrlqn qn  gqn  vss  rppd w=0.5u l=15u b=0
 * ----------------------------------------------------------------------------
 xm5   qp  qn   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
 xm6   qn  qp   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-xrtq  sq  tq   vss  rppd w=1u l=18u b=0
+xrtq  sq  tq   vss  rppd w=1u l=21u b=0
 xstq  tq  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 
 * coupling from I is crossed (qp driven by in), which sets the quadrature sense
 xm7   qp  gin  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
 xm8   qn  gip  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-xrtcq scq tcq  vss  rppd w=1u l=22.8u b=0
+xrtcq scq tcq  vss  rppd w=1u l=26.6u b=0
 xstcq tcq enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
 xrlin in  gin  vss  rppd w=0.5u l=15u b=0
 xrlip ip  gip  vss  rppd w=0.5u l=15u b=0
@@ -115,10 +115,10 @@ xcmid mid vss  cap_cmim w=6u l=6u
 * ----------------------------------------------------------------------------
 * Centres the I-leading mode, which runs above f_LC. Sized against the
 * extracted layout, whose wiring adds about 130 fF a tank node.
-xctip ip vss cap_cmim w=20.6u l=20.6u
-xctin in vss cap_cmim w=20.6u l=20.6u
-xctqp qp vss cap_cmim w=20.6u l=20.6u
-xctqn qn vss cap_cmim w=20.6u l=20.6u
+xctip ip vss cap_cmim w=20.69u l=20.69u
+xctin in vss cap_cmim w=20.69u l=20.69u
+xctqp qp vss cap_cmim w=20.69u l=20.69u
+xctqn qn vss cap_cmim w=20.69u l=20.69u
 .ends qvco_core
 
 * ----------------------------------------------------------------------------

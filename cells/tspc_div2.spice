@@ -57,10 +57,10 @@ xkqn   q    out  n3   vss  sg13_lv_nmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051
 xkbp   b    q    vddg vdd  sg13_lv_pmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds b high after a stays low
 xkbn   b    q    n2   vss  sg13_lv_nmos w=0.15u l=0.50u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ holds b low once a has fallen
 
-* Node a is only left floating low, so a leaker holds it. A keeper gated by
-* out discharged a high a before b had evaluated on the slow clkb edges of
-* the later stages, and the stage missed toggles.
-xlka   a    vddg vss  vss  sg13_lv_nmos w=0.15u l=10.0u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ about 1 uA, far above the leakage of xp1c
+* Node a is only ever left floating low, so a long NMOS that is always on
+* holds it. A keeper gated by out discharged a before b had evaluated on the
+* slow clkb edges of the later stages, so those stages missed toggles.
+xlka   a    vddg vss  vss  sg13_lv_nmos w=0.15u l=10.0u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 2 to 3 uA, far above the leakage of xp1c
 
 * ----------------------------------------------------------------------------
 * Output inverter

@@ -126,7 +126,9 @@ Each bit is a pair of cap_cmim units from the two tank nodes to a differential
 NMOS switch with pull-downs. One 5.2 um unit gives 41 fF on and about 10 fF off,
 so the least significant bit is about 31 fF a node, a step of 4 to 6 MHz.
 Off switch nodes are biased at half the supply through 200 kohm rppd from a
-divider that ``en`` gates. The trim cmim (23 um square, 0.8 pF) puts code 4 near
+divider that ``en`` gates. Each bit reaches the divider through its own
+transmission gate, which is open only while the bit is off, so the pull-downs
+of the on bits no longer load the divider (section 2.14). The trim cmim (23 um square, 0.8 pF) puts code 4 near
 403 MHz at typical, so that the corners stay inside the bank. The start-up
 bench chose code 2 at slow_cold and code 7, the top of the bank, at fast_hot.
 
@@ -225,17 +227,40 @@ reaches the tank through the full gain of the coupling pairs. Capacitive source
 degeneration of the coupling pairs would give the lag without a resistor at the
 gates. The row is a stretch row and gates nothing.
 
-2.10 Dead-oscillator count at fast_hot (open)
----------------------------------------------
+2.10 Dead-oscillator count at fast_hot
+--------------------------------------
 
-In the ``.ci/run`` of this design the dead-oscillator measurement read 61 counts
-at fast_hot and 0 at typical and slow_cold. The tank had stopped 200 ns after
-``en`` fell, and squared I sat at 53 mV. An isolated start at fast_hot with
-``en`` low and ``test_en`` high showed ``div_out`` rising 0.78 us after the
-enable edge with its clock still, so the dynamic nodes of the TSPC stages are
-not held at 85 C when the clock stops slightly above ground. The fix belongs in
-the squarer (a hard rail when idle) or in the divider (a held state with a
-stopped clock). The row ``dead_count`` stays on the pending list until then.
+In the first ``.ci/run`` of the macro the dead-oscillator measurement read 61
+counts at fast_hot and 0 at typical and slow_cold. A dead start rebuilt by hand
+with the first cells at fast_hot, with the divider's clock parked at 53 mV,
+showed the cause. Node b of the first toggle stage floated at 0.52 to 0.63 V
+and q sagged from 1.25 V, so the stage output drifted up and gave the next
+stage a slow false clock edge about 0.96 us after enable. Every node of a
+TSPC stage floats in one clock phase or the other, and the ripple stages park
+with their clocks high or low depending on the count, so both phases must
+hold. Two fixes were made at the cause.
+
+* The squarer's output parked 53 mV above ground at fast_hot, because the
+  offset left its second stage near 0.83 V. A weak PMOS (0.15/0.5 um) from the
+  second stage to vdd, gated by the output, lifts that stage once the output
+  is low, so an idle input now parks the output at 0.84 mV at fast_hot. At
+  0.15/0.13 um its hysteresis gave 0% duty at slow_cold, and at 1 um the idle
+  level was 3.7 mV. The duty at slow_cold fell from 50% to 45%.
+* Each toggle stage has weak keepers (0.15/0.5 um) on q and b, both fed from
+  the gated rail. The pull-downs return through the stacks' inner nodes, so
+  they act only in the phase where the stack conducts and never fight the
+  precharge. Node a, which is only ever left floating low, has a 0.15/10 um
+  leaker of about 2 uA. A keeper on a gated by the output was tried first and
+  discharged a before b had evaluated on the slow clock edges of the third
+  stage, which then missed toggles. The divider's running current rose from
+  16.2 to 25.0 uA at fast_hot.
+
+The ``divider`` deck now parks its clock at 1 mV and at 60 mV for 4 us after a
+run and after a restart, and counts edges on every stage output. It read 10
+edges at fast_hot with the first cells and 0 with the new ones at every
+corner and crossing that was run (row ``divider_idle_hold``). The
+dead-oscillator measurement became its own bench, ``dead``, which judges
+``dead_count`` as before.
 
 2.11 Divider deck without its upper level
 -----------------------------------------
@@ -243,3 +268,159 @@ stopped clock). The row ``dead_count`` stays on the pending list until then.
 The divider bench instantiates ``tspc_div8``, which is not a listed leaf cell,
 so signoff did not supply it and every run stopped with an unknown subcircuit.
 The deck now includes ``cells/tspc_div8.spice`` itself.
+
+2.12 Varactor oxide at the tuning ends
+--------------------------------------
+
+The stress figures were first taken at ``vtune`` 0.6 V only. At vtune 0.2 V the
+varactor's gate-to-well voltage is the supply plus the swing less 0.2 V, which
+reached 1.659 V at fast_hot with code 6, above the PDK's 1.65 V rating
+(SG13G2 Process Specification, sections 2.1 and 2.2). The ``tuning`` bench now
+measures every stress term at both ends of the range with its chosen code, at
+every corner, and two rows judge the largest: ``oxide_rating`` against the
+rating and ``oxide_stress_ends`` against the project's 1.5 V derating.
+
+The varactor sees 1.12 V plus the swing at fast_hot, so the rating allows at
+most 0.53 V of swing there and the derating 0.38 V. The resistive tails tie
+the fast_hot swing to the slow_cold swing, which must stay above 0.3 V. Three
+attempts lengthened all four tails. Each ran the ``tuning`` bench at fast_hot
+and slow_cold on the schematic, from a copy of the configuration whose core
+netlist had the scaled tails (``signoff sim build/f1a/akavco.toml tuning`` and
+so on). Attempt 3 ran the ``startup`` bench at slow_cold in place of the
+slow_cold tuning run. The swing is the amplitude at the chosen code at vtune
+0.2 V (fast_hot) and 0.6 V (slow_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tails
+     - fast_hot swing (V)
+     - slow_cold swing (V)
+     - Ratio
+     - Largest stress (V)
+     - Steepest slope (MHz/V)
+     - Result
+   * - First cut, 15 and 19 um
+     - 0.561
+     - 0.519
+     - 1.08
+     - 1.659
+     - 40.6
+     - misses the rating
+   * - 1: 18 and 22.8 um
+     - 0.527
+     - 0.470
+     - 1.12
+     - 1.628
+     - 42.9
+     - the design, meets the rating
+   * - 2: 21 and 26.6 um
+     - 0.497
+     - 0.425
+     - 1.17
+     - 1.599
+     - 45.3
+     - misses ``tuning_gain`` at slow_cold
+   * - 3: 27 and 34.2 um
+     - 0.444
+     - 0.335
+     - 1.33
+     - 1.549
+     - 46.0
+     - misses ``tuning_gain`` at fast_hot, 0.335 V at slow_cold
+
+Lengthening the tails moves the circuit out of voltage limiting, so the
+fast_hot swing falls more slowly than the slow_cold swing. Carried on to 0.38 V
+at fast_hot, the trend of the table leaves about 0.27 V at slow_cold, below the
+0.3 V start-up row. A smaller swing also sharpens the varactor's knee. At
+slow_cold the tuning range over the steepest 0.1 V slope was 0.451 V with the
+first cut (swing 0.50 V at vtune 0.2 V), 0.437 V with attempt 1 (0.45 V) and
+0.417 V with attempt 2 (0.41 V), against the 0.444 V that 20 MHz within
+45 MHz/V needs. The 1.5 V derating at the tuning ends is therefore out of reach
+with resistive tails and the fixed varactor connection, and
+``oxide_stress_ends`` stays listed with its best figure. Attempt 1 is the
+design, with every row that was met before still met.
+
+2.13 Flat top of the tuning curve
+---------------------------------
+
+At slow_cold the first cut's curve flattened to 0.89 MHz/V between vtune 0.9
+and 1.0 V with code 0 (``signoff sim ... tuning --corner slow_cold``,
+build/dev_tuning_slow_cold). At 1.08 V supply and vtune 1.0 V the negative
+swing takes the gate 0.4 V below the well, which starts to invert the channel
+and raises the capacitance again. The smaller swing of attempt 1 raised the
+smallest slope to 4.2 MHz/V on the schematic. Row ``kvco_min`` holds it at
+1 MHz/V or more at every corner.
+
+2.14 Band bias with the code
+----------------------------
+
+The shared off-bit bias node was loaded by the 200 kohm resistors of every on
+bit, whose switch nodes sit at ground, so it fell to a sixth of the supply at
+code 4. Each bit now has its own bias node, joined to the divider by a
+transmission gate driven by the bit's control, so an on bit leaves the divider
+alone.
+
+2.15 Start state of the short runs
+----------------------------------
+
+The short runs started from ``.ic`` node voltages without ``uic``. The
+operating point then held ip 0.4 V above the supply across the inductor's
+8.44 ohm, about 47 mA, and the first nanoseconds swung the tank far outside the
+rails. The short runs now start from the operating point with every node
+consistent, and a differential charge kick on each tank, Q a quarter cycle
+after I, sets the I-leading mode at about 0.3 V. Row ``start_state`` holds the
+largest excursion from the supply in the first 10 ns at 1.2 times the settled
+amplitude or less. On the schematic it read 0.75 at slow_cold and 0.91 at
+fast_hot.
+
+2.16 Step cap of the long start-up runs
+---------------------------------------
+
+The trapezoidal rule adds no damping, so the step cap only sets the sampling of
+the waveform and a small frequency error. The same start-up deck at typical
+(``build/dev_step``, run by hand from the bench's deck) gave 0.5505 V, 63.4 ns
+and 90.000 degrees at a 50 ps cap and 0.5504 V, 63.6 ns and 90.000 degrees at
+80 ps, with 34% less CPU. The frequency read 0.2% lower at 80 ps. The long
+runs of ``startup`` and ``wrongmode``, which judge no frequency, use 80 ps.
+Every run whose frequency is judged keeps 50 ps.
+
+2.17 Extracted core split into fingers
+--------------------------------------
+
+Magic writes every gate finger as its own device, so the extracted core held
+246 MOS instances against 60 in the schematic (each varactor node alone
+carries 30 fingers), and the ``core`` bench took 265 s of CPU against 60 s on
+the schematic. ``layout/merge_fingers.py`` joins fingers with the same model,
+length and four nets into one device with the summed width, junction areas and
+perimeters and ``ng`` set to the finger count, and copies every other line,
+the wiring capacitance included. The joined netlist is the core's
+``extracted`` netlist in both configurations, and the same bench took 83 s.
+It describes the devices as the schematic does, through the PDK model's own
+``ng``. The three varactors of a node become one device of three times the
+area, which has the same mismatch as the three averaged. With the fingers
+apart the frequency read 0.7% lower, because each finger then carries its own
+gate-edge terms.
+
+2.18 Band steps lost in the first layout
+----------------------------------------
+
+On the first extracted core the band steps shrank to about 40% of the
+schematic's (1.7 MHz for the least significant bit at slow_cold against
+3.9 MHz). Each bit's switch nodes x and y ran on adjacent tracks across the
+cell, with 17 to 26 fF between them and 38 to 67 fF on each. With the switch
+off, the x-to-y coupling joins the two units in series across the tank, so the
+off state kept much of the on-state capacitance. The bank was redrawn with
+each bit's switch, pull-downs and bias resistors directly under its units and
+x and y apart, which brought the x-to-y coupling to 0.7 to 1.6 fF and each
+switch node to 7 to 14 fF, and cut the tank nodes' wiring from about 130 fF to
+about 117 fF. The cell grew from 259 x 175 um to 277 x 197 um.
+
+2.19 Trim against the extracted wiring
+--------------------------------------
+
+The schematic carried 25 fF of estimated wiring on each tank node and the
+extracted core about 117 fF. The trim cmim was cut from 23 um to 20.6 um
+square, so that at slow_cold the tuning bench's code keeps ``tuning_high`` met.
+The extracted core's range at slow_cold is 18 MHz against 18.7 MHz on the
+schematic, because the wiring is fixed capacitance.

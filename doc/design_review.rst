@@ -54,11 +54,12 @@ The serious findings, their fixes and their coverage are listed in the table.
        would see about 2 V.
      - Serious
      - Off switch nodes are biased near mid-supply from an rppd divider gated by
-       ``en``. The largest gate-drain and drain-source voltage of the four
-       pairs, the I bank's switches and the I stage's tail switches, and the
-       varactor's oxide voltage, are printed. The Q bank's switches and the Q
-       stage's tails are not measured yet.
-     - ``startup`` and ``whole`` print ``stress_*`` figures at every corner.
+       ``en``. The largest gate-drain, gate-source and drain-source voltage of
+       every pair device, all four tail switches and both banks' switches and
+       pull-downs, and each varactor's gate-to-well voltage, are printed (F1
+       below).
+     - ``startup`` and ``whole`` print ``stress_*`` figures at vtune 0.6 V and
+       ``tuning`` at vtune 0.2 and 1.0 V, at every corner.
    * - R4
      - With the code chosen at 0.6 V the frequency can sit half a step off
        target, and the knee makes the halves unequal, so the band can still miss
@@ -96,9 +97,8 @@ The serious findings, their fixes and their coverage are listed in the table.
      - Serious
      - Each squarer's second stage has a raised trip point, so an idle input
        leaves its output low.
-     - ``whole`` project rows ``dead_count`` and ``dead_done`` at every corner.
-       ``dead_count`` fails at fast_hot (61 counts, see the design notes) and is
-       listed as open.
+     - ``dead`` project rows ``dead_count`` and ``dead_done`` at every corner
+       (F2 below).
 
 3. Minor findings
 =================
@@ -158,7 +158,7 @@ The serious findings, their fixes and their coverage are listed in the table.
      - Serious
      - The squarer's input stays on its feedback resistor when off, and its
        input capacitance moves by less than 1 fF between on and off.
-     - ``whole`` project row ``count_error_normal``: the count against the
+     - ``whole`` project row ``testmode_count_normal``: the count against the
        normal-mode frequency times 0.4 us, at every corner.
    * - T3
      - A counter cleared only on its own clock returns the previous count when
@@ -166,8 +166,8 @@ The serious findings, their fixes and their coverage are listed in the table.
      - Serious
      - The counter and its window synchroniser are cleared asynchronously from
        a reference-domain register before each window.
-     - ``whole``: the dead-oscillator measurement follows a good one without a
-       reset (``dead_count``, open at fast_hot for the divider fault above).
+     - ``dead``: the dead-oscillator measurement follows a good one without a
+       reset (``dead_count``).
    * - T4
      - A kick on Q alone seeds both modes equally, so the Q-only start-up cases
        repeat the standard run.
@@ -175,3 +175,87 @@ The serious findings, their fixes and their coverage are listed in the table.
      - A start with Q ringing a quarter cycle ahead of I, plus a 10% I-leading
        part, is added.
      - ``wrongmode`` project row ``q_leading_i_leads`` at every corner.
+
+5. Review of the first cut
+==========================
+
+The first cut, with every row judged on the schematic at the three corners,
+was read by one reviewer who had no part in it, using short runs of single
+benches. The findings and what the design now carries are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The varactor's gate-to-well voltage reaches 1.658 V at fast_hot with
+       vtune 0.2 V, above the PDK's 1.65 V rating, and the stress figures were
+       taken at vtune 0.6 V only and missed the Q bank and Q tails.
+     - Serious
+     - Every stress term is printed at both tuning ends at every corner. The
+       tails are 20% longer, which brings the fast_hot swing inside the
+       rating. The 1.5 V derating at the tuning ends is out of reach with
+       resistive tails (three attempts and the analysis in the design notes),
+       so ``oxide_stress_ends`` is listed with its best figure.
+     - ``tuning`` rows ``oxide_rating`` (1.65 V) and ``oxide_stress_ends``
+       (1.5 V); ``oxide_stress`` at vtune 0.6 V as before.
+   * - F2
+     - A dead oscillator reads 61 counts at fast_hot, because the dynamic
+       divider toggles with its clock parked slightly above ground.
+     - Serious
+     - Mended in the squarer and the divider (design notes, dead count).
+     - ``dead`` bench rows ``dead_count`` and ``dead_done`` at every corner;
+       ``divider`` prints the edges with an idle clock.
+   * - F3
+     - CI takes 61 minutes on 8 cores; a start-up run spends 39% of its time on
+       the idle test path's loads.
+     - Serious
+     - Core benches load the core with its four squarers and the mixer gates
+       only, through SPICE fixtures under ``benches/include/``. The live test
+       run ends 100 ns after ``done``, the dead-oscillator run is its own bench,
+       and the long start-up runs cap the step at 80 ps.
+     - The README's CPU table, from the clean-clone CI run.
+   * - F4
+     - The tuning curve flattens to 0.8 MHz/V at the top of the range at
+       slow_cold, and no row holds the smallest slope.
+     - Serious
+     - Row ``kvco_min`` (at least 1 MHz/V over every 0.1 V step). The smaller
+       swing of F1 also reduces the varactor's inversion at vtune 1.0 V.
+     - ``tuning`` at every corner and at the crossings.
+   * - F5
+     - The short runs start from ``.ic`` without ``uic``, so the operating point
+       drives 47 mA through the inductors and the tank swings far outside the
+       rails in the first 10 ns.
+     - Minor
+     - Short runs start from the true operating point, and a differential kick
+       on each tank, Q a quarter cycle after I, sets the I-leading mode.
+     - Row ``start_state``: the largest excursion in the first 10 ns over the
+       settled amplitude, at every corner.
+   * - F6
+     - The shared off-bit bias node sags with every on bit, to vdd/6 at code 4.
+     - Minor
+     - Each bit reaches the bias divider through its own transmission gate,
+       open only while the bit is off.
+     - The band-step table in the design notes; stress figures.
+   * - F7
+     - The start-up and whole benches measure the settled oscillation with
+       separate code, and the whole bench repeats the logic's sequence to place
+       the count window.
+     - Minor
+     - One function, ``measure.oscillation.settled``, with tests. The logic
+       drives a ``window`` output and the expected count is taken between its
+       edges.
+     - ``tests/test_oscillation.py``; ``whole`` and ``dead`` benches.
+   * - F8
+     - Decks include the standard cells from a fixed path and the Python falls
+       back to it when ``PDK_ROOT`` is unset.
+     - Minor
+     - The standard-cell netlist is given once in each configuration's
+       ``[spice] include`` through ``$PDK_ROOT``, and a command bench stops with
+       a message when ``PDK_ROOT`` is unset.
+     - Every bench.

@@ -24,11 +24,18 @@ LAYERS = {
 }
 TEXT = {"M1": (8, 25), "M3": (30, 25)}
 
-STUB  = 0.28        # Metal2 stub width
-TRACK = 0.40        # Metal3 track width
-PITCH = 0.80        # track pitch
-LINK  = 0.40        # Metal4 link width
-GAP   = 0.90        # space between transistor units
+STUB      = 0.28    # Metal2 stub width
+TRACK     = 0.40    # Metal3 track width
+PITCH     = 0.80    # track pitch
+LINK      = 0.40    # Metal4 link width
+GAP       = 0.90    # space between transistor units
+BANK_TAB  = 1.20    # bank gate pin offset
+UNIT_GAP  = 1.00    # bottom plate gap within a bank node
+NODE_GAP  = 3.00    # bottom plate gap between x and y
+
+# Source bar reach of the bank devices. The switch takes y well clear of its
+# drain, so the x and y stubs stay apart.
+REACH = {"xpdy": 0.80, "xsw": 2.00, "xpdx": 0.80}
 
 # ----------------------------------------------------------------------------
 # Schematic
@@ -276,7 +283,7 @@ def check_claims():
 # Devices
 # ----------------------------------------------------------------------------
 
-def mos(kind, w, l, ng, trans, tab=0.75, tied=False):
+def mos(kind, w, l, ng, trans, tab=0.75, tied=False, reach=0.0):
     """One MOS from the kit PCell with its gate strap, source bar and pins."""
     cell = place(kind, {"w": um(w), "l": um(l), "ng": int(ng)}, trans)
     finger = w / ng
@@ -302,7 +309,7 @@ def mos(kind, w, l, ng, trans, tab=0.75, tied=False):
     sources, drains = strips[0::2], strips[1::2]
     for s in (strips if tied else sources):
         local("M1", s, -0.30, s + 0.16, 0.0)
-    local("M1", sources[0], -0.66, (strips if tied else sources)[-1] + 0.16, -0.30)
+    local("M1", sources[0] - reach, -0.66, (strips if tied else sources)[-1] + 0.16, -0.30)
     if tied:
         drains = []
     for d in drains:
@@ -320,7 +327,7 @@ def mos(kind, w, l, ng, trans, tab=0.75, tied=False):
         return Pin(p.x, p.y)
 
     middle = drains[len(drains) // 2] if drains else strips[0]
-    return {"g": at(right + tab, y_bar), "s": at(sources[0] + 0.08, -0.48),
+    return {"g": at(right + tab, y_bar), "s": at(sources[0] + 0.08 - reach, -0.48),
             "d": at(middle + 0.08, finger / 2), "width": right + tab + 0.3}
 
 
@@ -396,9 +403,7 @@ SHIELD = ("shield",)
 BITS = "012"
 channel_r = Channel("R", [("vss",), ("ip",), SHIELD, ("in",), SHIELD, ("qp",), SHIELD, ("qn",), SHIELD,
                           ("vdd",), ("dt",), ("db",)]
-                    + [("mid" + k,) for k in BITS]
-                    + pair_slots("s", "sc", "t", "tc", "ga", "gb")
-                    + pair_slots(*["%s%s" % (c, k) for k in BITS for c in "xy"]))
+                    + pair_slots("s", "sc", "t", "tc", "ga", "gb"))
 channel_a = Channel("A", [("vss",), ("enx",), ("en",), ("enb",), ("mid",), ("db",)]
                     + [("mid" + k,) for k in BITS]
                     + pair_slots("s", "sc", "t", "tc", "ga", "gb")
@@ -409,8 +414,12 @@ channel_b = Channel("B", [("vss",)] + pair_slots("p") + [SHIELD] + pair_slots("n
                     + [("vdd",), ("en",), ("enb",), ("enx",), ("mid",), ("dt",)]
                     + [("band" + k,) for k in BITS] + [("b%sb" % k,) for k in BITS]
                     + [("b%son" % k,) for k in BITS] + [("mid" + k,) for k in BITS])
-channel_d = Channel("D", pair_slots(*["%s%s" % (c, k) for k in BITS for c in "xy"])
-                    + [("vss",), ("mid",)] + [("b%son" % k,) for k in BITS])
+# Every switch node of both banks shares the top track of channel D, one span a
+# node, so x and y never run side by side. A shield and a spare track keep the
+# span clear of the gate and bias lines.
+SWITCH_NODES = tuple(local_net(side, c + k) for side in (-1, 1) for k in BITS for c in "xy")
+channel_d = Channel("D", [("vss",), ("mid",)] + [("b%son" % k,) for k in BITS] + [("mid" + k,) for k in BITS]
+                    + [SHIELD, ("spare",), SWITCH_NODES])
 channels = {"R": channel_r, "A": channel_a, "B": channel_b, "V": channel_v, "D": channel_d}
 
 
@@ -445,6 +454,15 @@ def spread(start, step, count, avoid):
     return found
 
 
+def strip_edges(name):
+    """Left edge of the first contact strip and right edge of the last."""
+    d = size[name]
+    kind = "pmos" if d["model"] == "sg13_lv_pmos" else "nmos"
+    cell = pcell(kind, {"w": um(d["w"]), "l": um(d["l"]), "ng": int(d["ng"])})
+    strips = sorted({round(b.left, 3) for b in shapes_of(cell, "M1") if b.height() > finger(name) - 0.01})
+    return strips[0], strips[-1] + 0.16
+
+
 def interleave(count):
     return ["ABBA"[i % 4] for i in range(2 * count)]
 
@@ -458,12 +476,17 @@ LOGIC = [("xsdb", "xsdt"), ("xtg0n", "xtg0p"), ("xtg1n", "xtg1p"), ("xtg2n", "xt
          ("xb1an", "xb1ap"), ("xb1bn", "xb1bp"), ("xb2an", "xb2ap"), ("xb2bn", "xb2bp")]
 RESISTORS = [n for n in size if size[n]["model"] == "rppd"]
 CAPACITORS = [n for n in size if size[n]["model"] == "cap_cmim"]
-SWITCHES = ["xpdx", "xsw", "xpdy"]
+SWITCHES = ["xpdy", "xsw", "xpdx"]
+BIAS = [n for n in RESISTORS if n.startswith("xrb")]
+
+
+def resistor_box(name):
+    d = size[name]
+    return pcell("rppd", {"w": um(d["w"]), "l": um(d["l"]), "b": int(d.get("b", 0))}).dbbox()
 
 r0_base = 5.0
 TRIMS = ["xctip", "xctin", "xctqp", "xctqn"]
-r0_top = r0_base + max([pcell("rppd", {"w": um(size[n]["w"]), "l": um(size[n]["l"]),
-                                       "b": int(size[n].get("b", 0))}).dbbox().top for n in RESISTORS]
+r0_top = r0_base + max([resistor_box(n).top for n in RESISTORS if n not in BIAS]
                        + [size[n]["l"] + 1.0 for n in TRIMS])
 channel_r.y0 = r0_top + 1.0
 channel_a.y0 = channel_r.y0 + channel_r.height() + 1.0
@@ -477,7 +500,9 @@ r2_base = channel_b.y0 + channel_b.height() + 2.5
 r2_top = r2_base + finger("xvip1") + 1.5
 channel_v.y0 = r2_top
 r3_base = channel_v.y0 + channel_v.height() + 2.5
-r3_top = r3_base + max(finger(n + k) for n in SWITCHES for k in BITS) + 1.6
+# bank row: bias resistors stand under the switches with their heads on top
+r3_top = r3_base + max([finger(n + k) + 1.6 for n in SWITCHES for k in BITS]
+                       + [resistor_box(n).height() + 1.0 for n in BIAS])
 tap_d = r3_top + 0.3
 channel_d.y0 = tap_d + 1.5
 r4_base = channel_d.y0 + channel_d.height() + 5.0
@@ -515,11 +540,20 @@ links = []
 for net in ["en", "enb", "enx", "mid"] + ["band" + k for k in BITS] \
         + ["b%sb" % k for k in BITS] + ["b%son" % k for k in BITS] + ["mid" + k for k in BITS]:
     links.append((net, "A", "B"))
-links += [("mid", "A", "D")] + [("b%son" % k, "B", "D") for k in BITS]
-links += [("mid" + k, "R", "A") for k in BITS] + [("db", "R", "A"), ("dt", "R", "B"), ("vdd", "R", "B")]
+links += [("db", "R", "A"), ("dt", "R", "B"), ("vdd", "R", "B")]
 centre_tabs = [-size["xcmid"]["w"] / 2 + 1.0, size["xcmid"]["w"] / 2 - 1.6]
 straps = [side * (size["xcmid"]["w"] / 2 + offset) for side in (-1, 1) for offset in (2.8, 8.0)]
-for (net, first, second), x in zip(links, spread(-logic_half + 0.6, 0.8, len(links), centre_tabs + straps)):
+
+# Links up to the bank row stay between the tank straps, gate lines on the
+# left and bias lines on the right, so they never pass a switch node.
+rising = spread(abs(straps[0]) + 1.0, 0.8, len(BITS), [abs(s) for s in straps])
+upper = [("mid", "A", "D", sum(centre_tabs) / 2)]
+upper += [("b%son" % k, "B", "D", -x) for k, x in zip(BITS, rising)]
+upper += [("mid" + k, "B", "D", x) for k, x in zip(BITS, rising)]
+for net, first, second, x in upper:
+    link(net, channels[first], channels[second], x)
+avoid = centre_tabs + straps + [x for *_, x in upper]
+for (net, first, second), x in zip(links, spread(-logic_half + 0.6, 0.8, len(links), avoid)):
     link(net, channels[first], channels[second], x)
 
 # ----------------------------------------------------------------------------
@@ -527,22 +561,19 @@ for (net, first, second), x in zip(links, spread(-logic_half + 0.6, 0.8, len(lin
 # ----------------------------------------------------------------------------
 
 extent = {}
-tabs = list(centre_tabs)
 for side, half in HALVES.items():
-    bank_links = []
 
     # resistor row, centre outward
     u = 1.0
     order = (["xrdt"] if side < 0 else ["xrdb"]) + [half["rla"], half["rlb"]] \
-        + ["xrb%s%s" % (c, k) for k in BITS for c in "xy"] + [half["rt"], half["rtc"]]
+        + [half["rt"], half["rtc"]]
     for name in order:
         d = size[name]
         bbox = pcell("rppd", {"w": um(d["w"]), "l": um(d["l"]), "b": int(d.get("b", 0))}).dbbox()
         u += 0.6 - bbox.left
         placed = resistor(d["w"], d["l"], d.get("b", 0), orient(side, u, r0_base))
-        bit = name[-1] if name.startswith("xrb") else None
         for pin, node in zip(placed, d["nodes"][:2]):
-            connect(pin, local_net(side, node, bit), channel_r)
+            connect(pin, local_net(side, node), channel_r)
         u += bbox.right + 1.4
 
     # trim capacitors outside the resistors, tapped where the pair meets
@@ -604,45 +635,81 @@ for side, half in HALVES.items():
     box("M1", side * 0.0, r2_base - 0.66, side * r2_end, r2_base - 0.30)
     box("NWell", side * 0.0, r2_base - 2.0, side * (r2_end + 0.5), r2_base + d["w"] / d["ng"] + 1.2)
 
-    # bank switches
-    u = 1.5
-    for k in BITS:
-        for name in SWITCHES:
-            pins = transistor(name + k, orient(side, u, r3_base))
-            for terminal, node in zip("dgs", size[name + k]["nodes"][:3]):
-                connect(pins[terminal], local_net(side, node, k), channel_d)
-            u += pins["width"] + GAP
-        u += 1.0
-    r3_end = u
-
-    # bank capacitors, p and n units interleaved
+    # Bank bits, centre outward. Each bit is its n units, then its p units,
+    # with the switch under the gap between them, the y side (pull-down and
+    # bias resistor) under the n units and the x side under the p units. The
+    # units of one node share a bottom plate and drop to channel D once.
     strap_p, strap_n = side * abs(straps[2]), side * abs(straps[3])
-    u = abs(strap_n) + 2.4
-    units = []
+    # the first cluster starts clear of the outer tank strap above the row
+    cluster_cursor = abs(straps[3]) + 1.7
+    cap_cursor = abs(straps[3]) + 2.4
+    r3_end = r4_end = 0.0
     for k in BITS:
         count = int(size["xcp" + k].get("m", 1))
-        units += [("p" if c == "A" else "n", "xc%s%s" % ("p" if c == "A" else "n", k), k)
-                  for c in interleave(count)]
-    for tank, name, k in units:
-        d = size[name]
-        cap, plate = capacitor(d["w"], d["l"], orient(side, u + 0.6, r4_base))
-        centre = cap.center().x
-        bottom = local_net(side, ("x" if tank == "p" else "y") + k)
-        y = channel_d.y(bottom)
-        # bottom plate tab kept clear of the tank tab above it
-        tab = min((cap.left, cap.right), key=abs) + side * 0.9
-        box("M5", tab - 0.2, y, tab + 0.2, cap.bottom + 0.1, bottom)
-        stack("M3", "M5", tab, y, bottom)
-        channel_d.touch(bottom, tab)
-        tabs.append(tab)
-        if bottom not in bank_links:
-            bank_links.append(bottom)
-        if tank == "n":
-            box("TM1", centre - 0.95, n_bus[0], centre + 0.95, plate.top, half["n"])
-        else:
-            box("TM1", centre - 0.95, plate.bottom, centre + 0.95, p_bus[1], half["p"])
-        u += d["w"] + 1.2 + 1.0
-    r4_end = u
+        unit = size["xcp" + k]["w"] + 1.2
+        span = count * unit + (count - 1) * UNIT_GAP
+
+        # cluster offsets from its inner edge
+        box_y, box_x = resistor_box("xrby" + k), resistor_box("xrbx" + k)
+        offset = {"xrby": -box_y.left}
+        c = box_y.width() + 1.2
+        for name in SWITCHES:
+            first, right = strip_edges(name + k)
+            offset[name] = c - (first - REACH[name])
+            c = offset[name] + right + BANK_TAB + 0.3 + GAP
+        offset["xrbx"] = c + 0.3 - box_x.left
+        width = c + 0.3 + box_x.width()
+        drop = offset["xsw"] + strip_edges("xsw" + k)[0] + 0.08 - REACH["xsw"]
+
+        # y drop above the switch source, x plates past the node gap
+        y_drop = max(cluster_cursor + drop, cap_cursor + span - 0.9)
+        base = y_drop - drop
+        y_plates = [y_drop + 0.9 - unit - j * (unit + UNIT_GAP) for j in range(count)]
+        x_plates = [y_drop + 0.9 + NODE_GAP + j * (unit + UNIT_GAP) for j in range(count)]
+        x_drop = x_plates[0] + 0.9
+        cluster_cursor = base + width + 1.5
+        cap_cursor = x_plates[-1] + unit + UNIT_GAP
+        r3_end = base + width + 1.0
+        r4_end = cap_cursor
+
+        # switch, pull-downs and bias resistors
+        for name in SWITCHES:
+            pins = transistor(name + k, orient(side, base + offset[name], r3_top - 1.6 - finger(name + k)),
+                              tab=BANK_TAB, reach=REACH[name])
+            for terminal, node in zip("dgs", size[name + k]["nodes"][:3]):
+                connect(pins[terminal], local_net(side, node, k), channel_d)
+        for name in ("xrby", "xrbx"):
+            d = size[name + k]
+            box_r = resistor_box(name + k)
+            u = base + offset[name]
+            y = r3_top - 1.0 + box_r.bottom
+            trans = pya.DTrans(0, True, u, y) if side > 0 else pya.DTrans(2, False, -u, y)
+            inner, outer = resistor(d["w"], d["l"], d.get("b", 0), trans)
+            node, mid = d["nodes"][:2]
+            if name == "xrby":
+                inner, outer = outer, inner
+            connect(inner, local_net(side, node, k), channel_d)
+            connect(outer, local_net(side, mid, k), channel_d)
+
+        # units, bottom plates bridged within a node
+        for tank, plates, drop_u in (("n", y_plates, y_drop), ("p", x_plates, x_drop)):
+            name = ("xcp" if tank == "p" else "xcn") + k
+            bottom = local_net(side, ("x" if tank == "p" else "y") + k)
+            d = size[name]
+            for plate_u in plates:
+                cap, plate = capacitor(d["w"], d["l"], orient(side, plate_u + 0.6, r4_base))
+                centre = cap.center().x
+                if tank == "n":
+                    box("TM1", centre - 0.95, n_bus[0], centre + 0.95, plate.top, half["n"])
+                else:
+                    box("TM1", centre - 0.95, plate.bottom, centre + 0.95, p_bus[1], half["p"])
+            for gap_u in [p + unit for p in plates if p < max(plates)]:
+                box("M5", side * (gap_u - 0.1), cap.bottom, side * (gap_u + UNIT_GAP + 0.1), cap.bottom + 1.0,
+                    bottom)
+            y = channel_d.y(bottom)
+            box("M5", side * drop_u - 0.2, y, side * drop_u + 0.2, cap.bottom + 0.1, bottom)
+            stack("M3", "M5", side * drop_u, y, bottom)
+            channel_d.touch(bottom, side * drop_u)
     extent[side] = max(r0_end, r1_end, r2_end, r3_end, r4_end)
 
     # tank buses on TopMetal1, both dropped to channel V beside the centre
@@ -652,7 +719,6 @@ for side, half in HALVES.items():
         box("TM1", strap - 0.82, channel_v.y(net), strap + 0.82, bus[1], net)
         top_stack(strap, channel_v.y(net), net)
         channel_v.touch(net, strap)
-        tabs.append(strap)
 
     # nets between channels, with the two tank links kept apart
     x = side * (logic_half + 1.2)
@@ -661,8 +727,6 @@ for side, half in HALVES.items():
                                ("gb", "R", "A"), ("n", "B", "V")):
         link(half[net], channels[first], channels[second], x)
         x += side * 0.8
-    for net, position in zip(bank_links, spread(abs(x), 0.8, len(bank_links), [abs(t) for t in tabs])):
-        link(net, channel_r, channel_d, side * position)
 
 # ----------------------------------------------------------------------------
 # Divider capacitor at the centre of the capacitor row

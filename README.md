@@ -110,6 +110,7 @@ The test logic (`rtl/akavco_test.sv`) has the ports below.
 | count[7:0] | output | div_clk edges in 16 reference cycles (2.5 MHz a count), saturating at 255 |
 | order | output | Synchronised order bit, captured with the count |
 | done | output | High from the capture until the next start or reset |
+| window | output | High during the 16 reference cycles of the count window |
 
 A measurement takes 23.5 reference cycles from a mid-cycle start: a
 two-cycle synchroniser, a one-cycle clear of the counter, a two-cycle settle
@@ -122,11 +123,25 @@ window, so a stopped oscillator reads 0 on a later measurement without a reset.
 ```
 make typ                          # whole macro at typical, printed as a table
 make testmode BAND=5 VTUNE=0.6    # the count and order bit a tester reads
+make layout                       # draw the core, sign it off, rerun the macro on it
 make check                        # tests, then signoff run on every configuration
 ```
 
-`make corners` and `make mc` run the corner and mismatch sweeps outside CI,
-`make varactor` the varactor's large-signal C-V at the three corners.
+`make corners`, `make mc` and `make crossings` run the corner, mismatch and
+crossing sweeps outside CI, and `make varactor` the varactor's large-signal
+C-V at the three corners. `make extracted` draws the core
+(`layout/qvco_core.py`), extracts it and joins the extracted MOS fingers into
+the devices of the schematic (`layout/merge_fingers.py`). Every bench that
+simulates `qvco_core` uses that extracted netlist.
+
+The bench fixtures are SPICE subcircuits under `benches/include/`:
+`akavco_tank` (one off-chip inductor half with its pad and two mixer gates),
+`akavco_drivers` (vtune network and standard-cell control drivers),
+`akavco_core_fixture` (the core with its four squarers, used by the start-up,
+tuning, wrong-mode and noise benches), `akavco_core_alone` (the core bench of
+the drawn core) and `akavco_macro_fixture` (the whole macro, used by the
+whole, dead, order, supply and power-down benches). Each file gives the
+instance line for a deck run by hand.
 
 ## 5. Tools
 
