@@ -6,7 +6,7 @@ import numpy as np
 
 from measure import figures
 
-from .common import NODES, ROOT, BenchError, fixture, log, pwl
+from .common import NODES, ROOT, BenchError, fixture, log, pwl, transient
 
 TEST = 0.1e-6
 REF_PERIOD = 200e-9
@@ -30,37 +30,38 @@ LOGIC = ["v(ref)", "v(start)", "v(done)", "v(order)", "v(window)"] + \
     [f"v(count{k})" for k in range(8)]
 
 
-def logic_fixture(vdd, start):
-    """Reference, reset and start through standard cells, and the logic image."""
+def clock(name, vdd, period):
+    return f"{name} 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:g} {period:g})"
+
+
+def logic_fixture(vdd, start, fast_until=None):
+    """Reference, reset and start through standard cells, and the logic image.
+
+    With fast_until the reference runs at four times its rate until then and
+    at 5 MHz after, through a standard-cell mux switched while both are low.
+    """
     if not IMAGE.exists():
         raise BenchError(f"{IMAGE.relative_to(ROOT)} is missing; build it with 'make rtl'")
     include = COSIM.read_text().replace("$ROOT", str(ROOT))
+    if fast_until is None:
+        reference = [f"vref {clock('refs', vdd, REF_PERIOD)}",
+                     "xbref ref refs vdrv 0 sg13g2_buf_2"]
+    else:
+        reference = [f"vref {clock('refslow', vdd, REF_PERIOD)}",
+                     f"vreffast {clock('reffast', vdd, REF_PERIOD / 4)}",
+                     f"vrefsel refsel 0 {pwl((0, 0), (fast_until, 0), (fast_until + 0.1e-9, vdd))}",
+                     "xmref refs reffast refslow refsel vdrv 0 sg13g2_mux2_1",
+                     "xbref ref refs vdrv 0 sg13g2_buf_2"]
     return "\n".join([
         include,
-        "* 5 MHz reference, reset and start through standard cells",
-        f"vref refs 0 pulse(0 {vdd} 0 50p 50p {REF_PERIOD / 2 - 50e-12:g} {REF_PERIOD:g})",
-        "xbref ref refs vdrv 0 sg13g2_buf_2",
+        "* reference, reset and start through standard cells",
+        *reference,
         f"vrst rsts 0 {pwl((0, 0), (20e-9, 0), (20.1e-9, vdd))}",
         "xbrst rst_n rsts vdrv 0 sg13g2_buf_1",
         f"vstart starts 0 {start}",
         "xbstart start starts vdrv 0 sg13g2_buf_1",
         "xlogic ref rst_n start div_out order_out count0 count1 count2 count3 count4",
         "+ count5 count6 count7 order done window vdrv 0 akavco_test_cosim",
-    ])
-
-
-def control(written, wrfile, stop, maxstep):
-    return "\n".join([
-        f".tran 20p {stop:g} 0 {maxstep}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "save " + " ".join(written),
-        "run",
-        f"wrdata {wrfile} " + " ".join(written),
-        ".endc",
     ])
 
 
@@ -73,14 +74,15 @@ def read_result(wave, vdd, at):
     return count, int(high("v(order)"))
 
 
-def simulate(run, code, vtune, en, start, label, stop, maxstep=STEP):
+def simulate(run, code, vtune, en, start, label, stop, maxstep=STEP, fast_until=None):
     """The macro from a running start with the logic; returns the waveform."""
     vdd = run.vdd
     test_en = pwl((0, 0), (TEST, 0), (TEST + 0.1e-9, vdd))
     body = fixture(run, code, vtune, en, test_en, running=True)
     written = NODES + LOGIC
-    deck = control(written, f"{label}.txt", stop, maxstep)
-    run.simulate(label, body + "\n" + logic_fixture(vdd, start) + "\n" + deck, [f"{label}.txt"])
+    deck = transient(stop, written, f"{label}.txt", maxstep=maxstep)
+    run.simulate(label, body + "\n" + logic_fixture(vdd, start, fast_until) + "\n" + deck,
+                 [f"{label}.txt"])
     return run.waveform(f"{label}.txt", written, stop)
 
 

@@ -65,7 +65,7 @@ The tank moves about 130 MHz/pF at 403 MHz. The ``tuning`` bench chooses at each
 corner the band code that maximises the smaller end margin, then measures the
 frequency from 20-cycle runs of a running tank at ``vtune`` 0.2 to 1.0 V in
 0.1 V steps. The steepest step is the gain figure. Attempt 1 ran with Gear
-integration and attempts 2 and 3 with trapezoidal integration (section 2.8).
+integration and attempts 2 and 3 with trapezoidal integration (section 3.8).
 
 The swing in the core is 0.5 V or more at every corner, more than the 0.3 V that
 the plan assumed for slow_cold, so the knee is smeared more than the 0.3 V
@@ -128,16 +128,48 @@ so the least significant bit is about 31 fF a node, a step of 4 to 6 MHz.
 Off switch nodes are biased at half the supply through 200 kohm rppd from a
 divider that ``en`` gates. Each bit reaches the divider through its own
 transmission gate, which is open only while the bit is off, so the pull-downs
-of the on bits no longer load the divider (section 2.14). The trim cmim (23 um square, 0.8 pF) puts code 4 near
-403 MHz at typical, so that the corners stay inside the bank. The start-up
-bench chose code 2 at slow_cold and code 7, the top of the bank, at fast_hot.
+of the on bits no longer load the divider (section 3.14). The trim cmim
+(20.69 um square, about 0.66 pF on the extracted core) places code 2 at
+slow_cold so that the tuning bench's choice meets ``tuning_high`` (section
+3.19). The band-step table is in section 4.
 
-2. Design failures
+2. Drawn core
+=============
+
+``layout/qvco_core.py`` draws ``qvco_core`` from the PDK's PCells and reads
+every device size from ``cells/qvco_core.spice`` when it runs, so a resized
+device is redrawn without editing the script. The I half is on the left and
+the Q half is its mirror image on the right. From the bottom the rows are:
+
+* resistors (tails, coupling-gate lags, the bias divider) and the four trim
+  cmim, with the divider at the centre;
+* the transistors, with the shared enable and bit logic at the centre in a
+  vdd n-well and, outward in each half, the coupling pair as
+  dummy-ABBAAB-dummy, the cross-coupled pair as dummy-ABBAABBA-dummy and the
+  tail switches (dummies have gate, source and drain on vss);
+* the varactors in one n-well on vtune, p n n p p n in each half between
+  dummies tied to vtune, with a well tap after every unit;
+* each bank bit's switch, pull-downs and bias resistors directly under its
+  cmim units, and the bank's cmim units above them.
+
+A ptap guard ring surrounds the cell, with two full-width ptap strips inside
+for latch-up. Every port is labelled on the metal that carries it. The cell
+measures 277.3 x 197.4 um. DRC finds no error, LVS matches 105 devices and 11
+ports, and the extracted tank nodes carry about 115 to 121 fF of wiring each,
+with the n node of each tank 3.7 to 5.6 fF above the p node.
+
+The extraction is taken from ``layout/extract.toml``, because the sign-off
+configurations name the joined netlist, which must exist before they can be
+read (section 3.17). The coupling pair has three fingers and each node three
+varactors, so their centroids sit a third of a unit off, and bit 0 of the bank
+(one unit a node) cannot be common-centroid.
+
+3. Design failures
 ==================
 
 Each failure met while building the first cut is listed with its cause and fix.
 
-2.1 Band bank with no effect
+3.1 Band bank with no effect
 ----------------------------
 
 All band codes gave the same frequency to six digits. The band switches' source
@@ -145,14 +177,14 @@ and drain areas were written as ``ws*0.29`` with ``ws`` in metres, which is a
 million times the intended area, so the junction capacitance tied the switch
 nodes to ground whether the bit was on or off. The areas are now ``ws*0.29e-6``.
 
-2.2 First frequency 15% high
+3.2 First frequency 15% high
 ----------------------------
 
 The first core ran at 462 MHz with 0.38 pF of trim a node. The off-state residue
 of the bank and the varactor at 0.6 V were smaller than the plan's budget. The
 trim was raised to 0.86 pF a node after the bank was repaired.
 
-2.3 No start-up without a step limit
+3.3 No start-up without a step limit
 ------------------------------------
 
 With Gear integration and no maximum time step the 10 uV kick never grew, and
@@ -160,7 +192,7 @@ the tank stayed at the supply. The solver's steps grew to nanoseconds and damped
 the growing mode. Every transient now caps the step at 50 ps, about 50 points a
 period.
 
-2.4 Whole-macro run too slow
+3.4 Whole-macro run too slow
 ----------------------------
 
 The first whole-macro netlist carried three full TSPC toggle stages and a spare
@@ -172,7 +204,7 @@ divider's clock input stage, the varactors became two larger instances a node
 (the same gate area, so the same mismatch), and the bit inverters are shared by
 both banks. The same sequence now runs near 0.4 us per CPU minute in normal mode.
 
-2.5 Squarer bias loop
+3.5 Squarer bias loop
 ---------------------
 
 A single inverter with rppd feedback had 11 to 55 degrees of phase margin. Its
@@ -185,14 +217,14 @@ trip point, followed by an output inverter. A 98 kohm feedback resistor moved
 the input capacitance by 1.65 fF between on and off at slow_cold; 146 kohm in
 four segments holds it below 1 fF.
 
-2.6 Floating nodes in the gated TSPC stages
+3.6 Floating nodes in the gated TSPC stages
 -------------------------------------------
 
 With the header off, several dynamic nodes of the toggle stage held 0.2 to
 0.7 V, because a PMOS passing a falling level stops near its threshold. Minimum
 NMOS clamps driven by the inverted enable now hold every internal node at vss.
 
-2.7 Order flip-flop window
+3.7 Order flip-flop window
 --------------------------
 
 The first flip-flop had a setup plus hold window of 221 ps at slow_cold. The
@@ -201,7 +233,7 @@ node back. A wider two-finger pair, a longer data NMOS and 1 um keepers brought
 the window to 132 ps; a longer header for leakage then gave 141 ps against the
 150 ps budget.
 
-2.8 Logic bridges double the run time
+3.8 Logic bridges double the run time
 -------------------------------------
 
 The first whole-macro run carried the test logic from the enable edge to the
@@ -213,7 +245,7 @@ logic, and test mode with the logic from a running tank. Trapezoidal
 integration took 30% less CPU than Gear at the same 50 ps step cap, with the
 frequency within 0.15%, and is used by every command bench.
 
-2.9 Phase noise estimate above the stretch target
+3.9 Phase noise estimate above the stretch target
 -------------------------------------------------
 
 The ``noise`` bench estimates -100.6 dBc/Hz at 100 kHz at typical against the
@@ -227,7 +259,7 @@ reaches the tank through the full gain of the coupling pairs. Capacitive source
 degeneration of the coupling pairs would give the lag without a resistor at the
 gates. The row is a stretch row and gates nothing.
 
-2.10 Dead-oscillator count at fast_hot
+3.10 Dead-oscillator count at fast_hot
 --------------------------------------
 
 In the first ``.ci/run`` of the macro the dead-oscillator measurement read 61
@@ -262,14 +294,14 @@ corner and crossing that was run (row ``divider_idle_hold``). The
 dead-oscillator measurement became its own bench, ``dead``, which judges
 ``dead_count`` as before.
 
-2.11 Divider deck without its upper level
+3.11 Divider deck without its upper level
 -----------------------------------------
 
 The divider bench instantiates ``tspc_div8``, which is not a listed leaf cell,
 so signoff did not supply it and every run stopped with an unknown subcircuit.
 The deck now includes ``cells/tspc_div8.spice`` itself.
 
-2.12 Varactor oxide at the tuning ends
+3.12 Varactor oxide at the tuning ends
 --------------------------------------
 
 The stress figures were first taken at ``vtune`` 0.6 V only. At vtune 0.2 V the
@@ -328,6 +360,13 @@ slow_cold tuning run. The swing is the amplitude at the chosen code at vtune
      - 1.549
      - 46.0
      - misses ``tuning_gain`` at fast_hot, 0.335 V at slow_cold
+   * - 4: 21 and 26.6 um, extracted core
+     - 0.523
+     - 0.435
+     - 1.20
+     - 1.626
+     - 42.4
+     - the design, meets the rating
 
 Lengthening the tails moves the circuit out of voltage limiting, so the
 fast_hot swing falls more slowly than the slow_cold swing. Carried on to 0.38 V
@@ -338,10 +377,18 @@ first cut (swing 0.50 V at vtune 0.2 V), 0.437 V with attempt 1 (0.45 V) and
 0.417 V with attempt 2 (0.41 V), against the 0.444 V that 20 MHz within
 45 MHz/V needs. The 1.5 V derating at the tuning ends is therefore out of reach
 with resistive tails and the fixed varactor connection, and
-``oxide_stress_ends`` stays listed with its best figure. Attempt 1 is the
-design, with every row that was met before still met.
+``oxide_stress_ends`` stays listed with its best figure.
 
-2.13 Flat top of the tuning curve
+Attempt 1 was the design on the schematic. On the extracted core (attempt 4,
+``signoff sim signoff/akavco.toml tuning`` at each corner, build/ext4_tuning_*)
+the tuning bench chose code 7 at fast_hot, whose swing of 0.557 V with
+attempt 1's tails took the varactor to 1.659 V again. The extracted wiring is
+fixed capacitance, which lowered the steepest slope at slow_cold to 40.3
+MHz/V, so attempt 2's tails now fit inside 45 MHz/V. They are the design, at
+1.626 V at fast_hot and 42.4 MHz/V at slow_cold, with every row that was met
+before still met.
+
+3.13 Flat top of the tuning curve
 ---------------------------------
 
 At slow_cold the first cut's curve flattened to 0.89 MHz/V between vtune 0.9
@@ -352,7 +399,7 @@ and raises the capacitance again. The smaller swing of attempt 1 raised the
 smallest slope to 4.2 MHz/V on the schematic. Row ``kvco_min`` holds it at
 1 MHz/V or more at every corner.
 
-2.14 Band bias with the code
+3.14 Band bias with the code
 ----------------------------
 
 The shared off-bit bias node was loaded by the 200 kohm resistors of every on
@@ -361,7 +408,7 @@ code 4. Each bit now has its own bias node, joined to the divider by a
 transmission gate driven by the bit's control, so an on bit leaves the divider
 alone.
 
-2.15 Start state of the short runs
+3.15 Start state of the short runs
 ----------------------------------
 
 The short runs started from ``.ic`` node voltages without ``uic``. The
@@ -374,7 +421,7 @@ largest excursion from the supply in the first 10 ns at 1.2 times the settled
 amplitude or less. On the schematic it read 0.75 at slow_cold and 0.91 at
 fast_hot.
 
-2.16 Step cap of the long start-up runs
+3.16 Step cap of the long start-up runs
 ---------------------------------------
 
 The trapezoidal rule adds no damping, so the step cap only sets the sampling of
@@ -385,7 +432,7 @@ and 90.000 degrees at a 50 ps cap and 0.5504 V, 63.6 ns and 90.000 degrees at
 runs of ``startup`` and ``wrongmode``, which judge no frequency, use 80 ps.
 Every run whose frequency is judged keeps 50 ps.
 
-2.17 Extracted core split into fingers
+3.17 Extracted core split into fingers
 --------------------------------------
 
 Magic writes every gate finger as its own device, so the extracted core held
@@ -402,7 +449,7 @@ area, which has the same mismatch as the three averaged. With the fingers
 apart the frequency read 0.7% lower, because each finger then carries its own
 gate-edge terms.
 
-2.18 Band steps lost in the first layout
+3.18 Band steps lost in the first layout
 ----------------------------------------
 
 On the first extracted core the band steps shrank to about 40% of the
@@ -416,11 +463,74 @@ x and y apart, which brought the x-to-y coupling to 0.7 to 1.6 fF and each
 switch node to 7 to 14 fF, and cut the tank nodes' wiring from about 130 fF to
 about 117 fF. The cell grew from 259 x 175 um to 277 x 197 um.
 
-2.19 Trim against the extracted wiring
+3.19 Trim against the extracted wiring
 --------------------------------------
 
 The schematic carried 25 fF of estimated wiring on each tank node and the
-extracted core about 117 fF. The trim cmim was cut from 23 um to 20.6 um
-square, so that at slow_cold the tuning bench's code keeps ``tuning_high`` met.
-The extracted core's range at slow_cold is 18 MHz against 18.7 MHz on the
-schematic, because the wiring is fixed capacitance.
+extracted core about 117 fF. The extracted range at slow_cold is 18 MHz
+against 18.7 MHz on the schematic, because the wiring is fixed capacitance,
+so at slow_cold one end of the range must miss and the trim decides which.
+The tuning bench picks the code whose worse end margin is largest. With a
+20.6 um trim and attempt 4's tails it picked code 3 at slow_cold (394.7 to
+412.5 MHz), which would have traded the met ``tuning_high`` for
+``tuning_low``. The trim is 20.69 um square, which lowers every frequency by
+about 0.4 MHz. The bench then picks code 2 at slow_cold (397.4 to 415.5 MHz)
+with a worse end margin 0.9 MHz better than code 3's, and ``tuning_high``
+stays met with 0.5 MHz to spare.
+
+4. Corners, mismatch and crossings
+==================================
+
+4.1 Band steps
+--------------
+
+The table gives the frequency of every band code at vtune 0.6 V on the
+extracted core, from the ``tuning`` bench's own runs in the clean-clone
+``.ci/run`` of this design (``signoff run signoff/akavco.toml``, folder
+``build/signoff/akavco``). The code that the bench chose is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typical (MHz)
+     - slow_cold (MHz)
+     - fast_hot (MHz)
+   * - 0
+     - 426.8
+     - 420.5
+     - 433.6
+   * - 1
+     - 423.2
+     - 416.5
+     - 430.3
+   * - 2
+     - 418.2
+     - 411.3 (chosen)
+     - 425.6
+   * - 3
+     - 414.7
+     - 407.6
+     - 422.4
+   * - 4
+     - 408.2 (chosen)
+     - 400.9
+     - 416.0
+   * - 5
+     - 405.0
+     - 397.5
+     - 413.1
+   * - 6
+     - 400.5
+     - 392.9
+     - 408.9
+   * - 7
+     - 397.5
+     - 389.7
+     - 406.0 (chosen)
+
+The steps fall with code at every corner. They are 3.0 to 3.9 MHz where only
+bit 0 changes, 4.4 to 5.2 MHz where bit 1 takes over from bit 0 and 6.4 to
+6.7 MHz where bit 2 takes over from bits 0 and 1, because the larger bits'
+switches leave a smaller share of off-state capacitance. The largest step is
+a third of the tuning range, so every target frequency has a code.
