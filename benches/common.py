@@ -111,8 +111,11 @@ class Run:
         text = (self.dir / f"{name}.log").read_text(errors="replace")
         if result.returncode != 0:
             raise BenchError(f"ngspice exited {result.returncode} in {name}; see {name}.log")
+        # A control line on a missing vector fails without stopping ngspice,
+        # and a measure after it would read the previous vector.
         for fatal in ("Timestep too small", "simulation aborted", "Transient op failed",
-                      "no such vector", "fatal error", "unknown subckt"):
+                      "no such vector", "fatal error", "unknown subckt",
+                      "is not available or has zero length", "invalid"):
             if fatal.lower() in text.lower():
                 raise BenchError(f"{name}: ngspice says '{fatal}'; see {name}.log")
         for output in outputs:
@@ -324,10 +327,13 @@ def stress_terms(run):
             d, g, s = node(drain), node(gate), node(source)
             terms[group] += [("vgd", f"{g}-{d}"), ("vgs", difference(g, s)),
                              ("vds", difference(d, s))]
+    # The extraction flattens the bank's inner nets (xbki.xbit0.x becomes
+    # xbki_xbit0_x), while the schematic keeps them hierarchical.
+    separator = "_" if "xbki_xbit0_x" in run.netlist else "."
     terms["band_switch"] = []
     for bank in ("xbki", "xbkq"):
         for bit in range(3):
-            x, y = node(f"{bank}.xbit{bit}.x"), node(f"{bank}.xbit{bit}.y")
+            x, y = (node(separator.join((bank, f"xbit{bit}", side))) for side in "xy")
             on = node(f"b{bit}on")
             terms["band_switch"] += [("vgd", f"{on}-{x}"), ("vgd", f"{on}-{y}"),
                                      ("vds", f"{x}-{y}"), ("vds", x), ("vds", y)]
