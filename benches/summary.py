@@ -19,7 +19,6 @@ ROWS = [
     ("Order bit (1: I leads Q)",       "order_bit",          "",     "{:.0f}"),
     ("Order bit agrees with the phase", "order_ok",          "",     "{:.0f}"),
     ("Done after start",               "done_us",            "us",   "{:.3f}"),
-    ("Dead-oscillator count",          "dead_count",         "",     "{:.0f}"),
 ]
 TESTMODE = ["band_code", "vtune_v", "count", "order_bit", "f_window_mhz"]
 
@@ -44,7 +43,7 @@ def main(arguments):
     missing = [key for _, key, _, _ in rows if key not in figures]
     if missing:
         sys.exit(f"{files[0]} lacks {', '.join(missing)}; the run did not finish")
-    print(f"Whole macro at {files[0].parent.name}, schematic ({files[0]})")
+    print(f"Whole macro at {files[0].parent.name}, extracted core ({files[0]})")
     for label, key, unit, style in rows:
         print(f"  {label:<32} {style.format(figures[key]):>10} {unit}")
 

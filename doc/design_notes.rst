@@ -478,6 +478,45 @@ about 0.4 MHz. The bench then picks code 2 at slow_cold (397.4 to 415.5 MHz)
 with a worse end margin 0.9 MHz better than code 3's, and ``tuning_high``
 stays met with 0.5 MHz to spare.
 
+3.20 Cost of the live test-mode run
+-----------------------------------
+
+With the test path enabled, the four squarers switch rail to rail at the
+oscillation frequency and the divider and the logic's bridges follow, so the
+solver takes far more steps than in normal mode. On the extracted core the
+live run of the whole bench took about 11 to 13 CPU minutes for each
+simulated microsecond, against about 3.5 in normal mode. The same 0.6 us of
+the live run at typical took 267 s, 176 s without the logic, and more than
+353 s when the run ended on ngspice's ``stop when`` condition on ``done``
+(build/ab, decks run by hand). The live run therefore has a fixed length,
+23.5 reference cycles after ``start`` plus 100 ns, and a later ``done`` fails
+the bench. Both whole-bench runs cap the step at 80 ps.
+
+3.21 Dead-oscillator bench too long
+-----------------------------------
+
+The first ``dead`` bench repeated the whole 4.8 us live measurement at 5 MHz
+before its dead one, and at fast_hot it had covered 2.8 us of its 9.9 us after
+30 minutes, on course for its 90-minute limit. The good count that must come
+first is not judged, so it now runs on a 20 MHz reference (about 40 counts).
+A standard-cell mux returns the reference to 5 MHz while the logic holds its
+result, at an instant when both clocks are low, and the dead measurement runs
+on 5 MHz exactly as before, 1.2 to 4.4 us after ``en`` falls as in the first
+bench. A first measurement below 10 counts fails the bench.
+
+3.22 Band-switch stress not measured on the extracted core
+----------------------------------------------------------
+
+The extraction flattens the bank's inner nets (``xbki.xbit0.x`` becomes
+``xbki_xbit0_x``), so the band-switch stress probes named nets that no longer
+existed. ngspice rejected each such ``let`` line and carried on, and the
+measure after it reused the previous term's vector, so the band-switch figures
+read about 0.02 V in the first clean-clone run on the extracted core. The
+probes now take the flattened names when the netlist has them, and any
+``not available`` or ``invalid`` message from ngspice fails the run. A short
+run at fast_hot with code 7 and vtune 0.2 V then gave 1.333 V gate to drain on
+the band switches, below the varactor's 1.626 V.
+
 4. Corners, mismatch and crossings
 ==================================
 
@@ -534,3 +573,166 @@ bit 0 changes, 4.4 to 5.2 MHz where bit 1 takes over from bit 0 and 6.4 to
 6.7 MHz where bit 2 takes over from bits 0 and 1, because the larger bits'
 switches leave a smaller share of off-state capacitance. The largest step is
 a third of the tuning range, so every target frequency has a code.
+
+4.2 Crossings
+-------------
+
+Each block's shortest bench was run once at the four crossing corners of
+``benches/crossings.toml``: slow_hot (ss, wcs passives, 1.08 V, 85 C),
+fast_cold (ff, bcs passives, 1.32 V, -20 C), slow_bcs (ss, bcs passives,
+1.20 V, 27 C) and fast_wcs (ff, wcs passives, 1.20 V, 27 C). The squarer,
+divider and sampler decks ran with their final cells, one corner a run
+(``signoff sim benches/crossings.toml BENCH --corner NAME``, folders
+``build/h2/*_x*`` and ``build/cross_sampler_*``). Their figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Squarer margin (deg)
+     - Squarer settle (ns)
+     - Squarer duty (%)
+     - Input C on less off (fF)
+     - Divider ratio
+     - Idle edges
+     - Sampler window (ps)
+   * - slow_hot
+     - 100.0
+     - 12.4
+     - 47.5
+     - -0.40
+     - 8
+     - 0
+     - 104.9
+   * - fast_cold
+     - 108.7
+     - 7.4
+     - 48.5
+     - -0.77
+     - 8
+     - 0
+     - not found (search voided)
+   * - slow_bcs
+     - 99.6
+     - 9.9
+     - 47
+     - -1.16
+     - 8
+     - 0
+     - 54.6
+   * - fast_wcs
+     - 110.3
+     - 9.9
+     - 48.5
+     - -0.19
+     - 8
+     - 0
+     - 27.8
+
+Every row of these blocks holds at the crossings. Two figures are listed
+rather than mended. The squarer's input capacitance moves by 1.16 fF between
+on and off at slow_bcs, just over the 1 fF that the design aims at; no row
+judges it, and ``testmode_count_normal`` bounds its effect on the count at the
+locked corners. At fast_cold the sampler's window search voided, because one
+search bound never moved (the flip-flop captured at every offset tried), so
+no window is given there; the row is set at slow_cold and the capture check
+passed at fast_cold.
+
+The core's ``tuning`` and ``startup`` benches, which ``make crossings`` also
+runs, did not complete at the crossings on the extracted core for this design.
+They are listed in ``signoff/pending``.
+
+4.3 Rows on the extracted core
+------------------------------
+
+The table compares the worst corner of each moved row between the first cut's
+schematic (its second clean-clone ``.ci/run``) and the drawn core's extraction
+(the clean-clone ``.ci/run`` of this design). No met row moved by more than its
+margin. The swing and current fell with the 40% longer tails (section 3.12),
+and the frequency rows moved with the trim and the extracted wiring (sections
+3.18 and 3.19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic, first cut
+     - Extracted core
+     - Margin before
+   * - tuning_low (slow_cold)
+     - 397.0 MHz
+     - 397.4 MHz
+     - missed
+   * - tuning_high (slow_cold)
+     - 415.5 MHz
+     - 415.5 MHz
+     - 0.5 MHz
+   * - tuning_gain (slow_cold)
+     - 40.9 MHz/V
+     - 42.4 MHz/V
+     - 4.1 MHz/V
+   * - startup_amplitude (slow_cold)
+     - 0.509 V
+     - 0.421 V
+     - 0.209 V
+   * - phase_error (3 sigma span)
+     - -1.33 to +1.07 deg
+     - -1.05 to +1.38 deg
+     - 2.67 deg
+   * - supply_current
+     - 0.656 mA
+     - 0.481 mA
+     - 0.544 mA
+   * - squarer_startup (slow_cold)
+     - 12.4 ns
+     - 14.9 ns
+     - 188 ns
+
+The start-up phase error now has a mean of +0.16 degrees with no mismatch
+(+0.15 to +0.25 degrees at the three corners), from the layout's small
+differences between the p and n nodes of each tank.
+
+4.4 Mismatch
+------------
+
+The 20 fixed seeds of the ``startup`` bench at typical ran on the extracted
+core in the clean-clone ``.ci/run`` of this design. Their spread is given
+below (``python3 -m benches.spread`` on that run's folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Amplitude (V)
+     - 0.4957
+     - 0.0010
+     - 0.4937
+     - 0.4977
+   * - Settling from enable (us)
+     - 0.0475
+     - 0.0008
+     - 0.0466
+     - 0.0490
+   * - Phase error (deg)
+     - +0.164
+     - 0.406
+     - -0.550
+     - +0.821
+   * - I leads Q
+     - 1
+     - 0
+     - 1
+     - 1
+   * - Frequency (MHz)
+     - 404.10
+     - 0.06
+     - 404.02
+     - 404.23
+
+``make mc`` also runs 20 seeds at slow_cold and at fast_hot. Those two runs
+did not complete for this design and are listed in ``signoff/pending``.
