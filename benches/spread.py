@@ -37,9 +37,9 @@ def spread(samples, names=FIGURES):
 
 def main(folders):
     for folder in folders:
-        files = sorted(Path(folder).glob("spec/startup/*/figures.txt"))
+        files = sorted(Path(folder).glob("spec/startup/*_sample_*/figures.txt"))
         if not files:
-            sys.exit(f"no start-up runs under {folder}")
+            sys.exit(f"no seeded start-up runs under {folder}")
         table = spread([read_figures(path) for path in files])
         print(f"{folder}: {len(files)} runs")
         print(f"  {'figure':<18} {'mean':>10} {'sigma':>10} {'least':>10} {'greatest':>10}")

@@ -524,9 +524,11 @@ the band switches, below the varactor's 1.626 V.
 --------------
 
 The table gives the frequency of every band code at vtune 0.6 V on the
-extracted core, from the ``tuning`` bench's own runs in the clean-clone
-``.ci/run`` of this design (``signoff run signoff/akavco.toml``, folder
-``build/signoff/akavco``). The code that the bench chose is marked.
+extracted core, from the ``tuning`` bench's own runs at each corner
+(``signoff sim signoff/akavco.toml tuning --corner NAME``, folders
+``build/final_tuning_NAME``, which repeated the figures of the first
+clean-clone run on the extracted core). The code that the bench chose is
+marked.
 
 .. list-table::
    :header-rows: 1

@@ -32,55 +32,70 @@ read the frequency and the quadrature order.
 
 ## 2. Results
 
-Every figure below is a schematic figure from one run, the second `.ci/run` of
-this design on a clean clone (`signoff run signoff/akavco.toml`, folder
-`build/signoff/akavco`), at the band code that each bench chose at its own
-corner. Where a row holds at every corner, the worst corner's figure is given.
-The core is not drawn yet, so no figure is from an extracted layout. Rows not
-met, and parts not built, are listed in `signoff/pending` with their reasons.
+The core (`qvco_core`) is drawn, and every row that simulates it is judged on
+its extracted netlist: Magic's capacitance extraction of the layout, with the
+MOS fingers joined into the schematic's devices. The squarers, divider and
+order sampler are simulated from their schematics with estimated wire loads.
+The figures below come from the last clean-clone `.ci/run` of this design
+(`signoff run signoff/akavco.toml`, folder `build/signoff/akavco`), except the
+tuning rows, whose benches ran past their time-out in that run and are taken
+from `signoff sim signoff/akavco.toml tuning` at each corner on the final
+code (folders `build/final_tuning_CORNER`), and `core_swing`, from
+`signoff run signoff/qvco_core.toml` (folder `build/signoff/qvco_core`, SIGNOFF
+PASS). Each bench chose its band code at its own corner. Where a row holds at
+every corner, the worst corner's figure is given. Rows not met, and parts not
+built, are listed in `signoff/pending` with their reasons.
 
 The specification's rows are listed below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tuning_low | at most 395 MHz at 0.2 V | 397.0 MHz (typical 392.8, fast_hot 389.6) | slow_cold | missed, pending |
+| tuning_low | at most 395 MHz at 0.2 V | 397.4 MHz (typical 392.8, fast_hot 390.6) | slow_cold | missed, pending |
 | tuning_high | at least 415 MHz at 1.0 V | 415.5 MHz | slow_cold | met |
-| tuning_gain | at most 45 MHz/V | 40.9 MHz/V | slow_cold | met |
-| startup_time | at most 1.5 us | 0.079 us | slow_cold | met |
-| startup_amplitude | at least 0.3 V | 0.509 V | slow_cold | met |
+| tuning_gain | at most 45 MHz/V | 42.4 MHz/V | slow_cold | met |
+| startup_time | at most 1.5 us | 0.062 us | slow_cold | met |
+| startup_amplitude | at least 0.3 V | 0.421 V | slow_cold | met |
 | startup_order | I leads Q | 1 | every corner | met |
-| startup rows, 20 seeds | as above | 0.054 us, 0.544 V, I leads in all 20 | typical | met |
-| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean -0.13, sigma 0.40, so -1.33 to +1.07 deg | typical | met |
-| supply_current | at most 1.2 mA at 403 MHz | 0.656 mA (vtune 0.636 V) | typical | met |
-| powerdown_current | at most 500 nA | 141 nA | fast_hot | met |
-| function_typical | at least 0.3 V, I leading | 0.549 V | typical | met |
-| function | at least 0.3 V, I leading | 0.509 V | slow_cold | met |
-| testmode_count | within 1 count | 160 against 160.8 (typical 161 against 160.9, fast_hot 161 against 161.0) | slow_cold | met |
+| startup rows, 20 seeds | as above | 0.049 us, 0.494 V, I leads in all 20 | typical | met |
+| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean +0.16, sigma 0.41, so -1.05 to +1.38 deg | typical | met |
+| supply_current | at most 1.2 mA at 403 MHz | 0.481 mA (code 5, vtune 0.541 V) | typical | met |
+| powerdown_current | at most 500 nA | 140 nA | fast_hot | met |
+| function_typical | at least 0.3 V, I leading | 0.497 V | typical | met |
+| function | at least 0.3 V, I leading | 0.421 V | slow_cold | met |
+| testmode_count | within 1 count | 162 against 162.0 (typical), 160 against 160.4 (slow_cold), 162 against 162.4 (fast_hot) | every corner | met |
 | testmode_order | order bit 1 | 1 | every corner | met |
-| squarer_stability | at least 60 degrees | 88.2 degrees | slow_cold | met |
-| squarer_startup | at most 200 ns | 12.4 ns | slow_cold | met |
+| squarer_stability | at least 60 degrees | 89.2 degrees | slow_cold | met |
+| squarer_startup | at most 200 ns | 14.9 ns | slow_cold | met |
+| core_swing | at least 0.3 V, drawn core alone | 0.438 V | slow_cold | met |
 | model_agreement | within 1% | no model yet | | pending |
 | logic and flow rows | | not built yet | | pending |
-| phase_noise (stretch) | at most -110 dBc/Hz | -100.6 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
+| phase_noise (stretch) | at most -110 dBc/Hz | -101.4 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
 
-The project's own rows, from the plan's review, are listed below.
+The project's own rows, from the reviews of the plan and of the first cut,
+are listed below.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | wrong_mode_q_positive, wrong_mode_q_negative | I leads after a 10 uV kick on Q alone | 1 | every corner |
-| wrong_mode_q_leading | I leads within 1.5 us of a start with Q a quarter cycle ahead | 1 (lag 90.0 deg) | every corner |
+| wrong_mode_q_leading | I leads within 1.5 us of a start with Q a quarter cycle ahead | 1 | every corner |
 | order_swapped | order bit 1 as built, 0 with the squarers' Q inputs exchanged | 1 | every corner |
-| testmode_count_normal | count within 1 of the normal-mode frequency times 0.4 us | 0.70 counts | slow_cold |
-| testmode_done, dead_done | done rises in the live and the dead-oscillator measurement | 1 | every corner |
-| dead_count | a dead oscillator reads 0 after a good count, without a reset | 0 at typical and slow_cold, 61 at fast_hot (missed, pending) | fast_hot |
-| oxide_stress | at most 1.5 V on any pair, switch or varactor oxide | 1.335 V (band switch gate to drain) | fast_hot |
-| divider_ratio | 8 at 450 MHz | 8.000 | every corner |
+| testmode_count_normal | count within 1 of the normal-mode frequency times 0.4 us | 0.36 counts | typical |
+| testmode_done | done rises in the live measurement | 1 | every corner |
+| dead_count, dead_done | a dead oscillator reads 0 after a good count, without a reset, and done rises | 0 counts, done 1 (good counts 40 and 41) | every corner |
+| oxide_stress | at most 1.5 V on any pair, switch or varactor, vtune 0.6 V | 1.336 V (band switch gate to drain) | fast_hot |
+| oxide_stress_ends | at most 1.5 V as above, vtune 0.2 and 1.0 V | 1.626 V (varactor gate to well; typical 1.469, slow_cold 1.285) | fast_hot, missed, pending |
+| oxide_rating | at most 1.65 V, vtune 0.2 and 1.0 V | 1.626 V | fast_hot |
+| kvco_min | at least 1 MHz/V over every 0.1 V step | 5.1 MHz/V | slow_cold |
+| start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.86 | fast_hot |
+| divider_ratio | 8 at 450 MHz | 8 | every corner |
+| divider_idle_hold | no divider edge with a parked clock | 0 | every corner |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
-At typical the macro runs at 401.9 MHz at code 4 and 0.6 V, with a tuning gain
-of 40.7 MHz/V at its steepest and a supply pushing of -41 MHz/V, which is why
-the centre taps need a filtered supply.
+At typical the macro runs at 404.1 MHz at code 5 and 0.6 V, with a tuning gain
+of 40.2 MHz/V at its steepest and a supply pushing of -43 MHz/V, which is why
+the centre taps need a filtered supply. The drawn core measures 277.3 x
+197.4 um (`doc/qvco_core_layout.png`, made by `make layout`).
 
 ## 3. Ports
 
@@ -146,9 +161,11 @@ instance line for a deck run by hand.
 ## 5. Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim code model, Icarus Verilog
-(`iverilog`, for the test logic's d_cosim image), Python 3 with NumPy and
-pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command installed on the design machines. `signoff` judges every row of the
+(`iverilog`, for the test logic's d_cosim image), KLayout with the PDK's
+PCells (for the drawn core), Python 3 with NumPy and pytest, the IHP SG13G2
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+design machines, which also runs the core's DRC, LVS and extraction. A bench
+stops with a message when `PDK_ROOT` is unset. `signoff` judges every row of the
 specification from the project's benches. Only a `SIGNOFF PASS` verdict is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
@@ -156,20 +173,37 @@ list, `signoff/pending`, which CI prints.
 ## 6. Bench CPU time
 
 The CPU time of each bench, one ngspice thread, is given below for one run
-at one corner, as printed by the bench (`cpu_s`) in the first `.ci/run` of this design,
-whose figures the second run repeated exactly. The
-whole-macro bench misses the 25-minute aim, which is listed in
-`signoff/pending`.
+at one corner, as printed by the bench (`cpu_s`), on the extracted core. The
+figures come from the clean-clone `.ci/run` of this design, except where a
+cell names another run. That run shared the machine with other simulations,
+and its tuning benches ran past their 15-minute limit there (now 30), so
+their figures are from `signoff sim signoff/akavco.toml tuning` at each
+corner on the final code (folders `build/final_tuning_CORNER`). The deck
+benches print no CPU time and are given as the wall time of their runs. The aim of 30 minutes for CI, 20 CPU minutes a bench run and 200 CPU
+minutes in all is missed, as `signoff/pending` records (`whole_cpu_time`).
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 2137 s | 1922 s | 2374 s | 3 |
-| startup | 274 s | 324 s | 329 s | 3, and 20 seeds of about 270 s at typical |
-| wrongmode | 651 s | 722 s | 723 s | 3 |
-| tuning | 481 s | 469 s | 467 s | 3 |
-| order | 109 s | 144 s | 150 s | 3 |
-| supply | 169 s | | | 1 |
-| powerdown | | | 3 s | 1 |
-| noise | 42 s | | | 1 |
-| varactor | about 10 s a corner; no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
-| squarer, divider, sampler | about 12 s, 30 s and 85 s a corner, measured while the cells were designed | | | 3 each |
+| whole | 3329 s | 2712 s | 3939 s | 3 |
+| dead | 1543 s | 1293 s | 1834 s | 3 |
+| startup | 250 s | 233 s | 276 s | 3, and 20 seeds of 194 to 257 s (4438 s in all) at typical |
+| tuning | 588 s | 586 s | 606 s | 3 |
+| wrongmode | 517 s | 528 s | 548 s | 3 |
+| order | 272 s | 204 s | 298 s | 3, and 3 more for the planted fault |
+| supply | 401 s | | | 1 |
+| powerdown | | | 5 s | 1 |
+| noise | 63 s | | | 1 |
+| core (drawn core alone) | 73 s | 58 s | 80 s | 3 (`signoff/qvco_core.toml`) |
+| squarer, divider, sampler | about 20 s, 150 s and 150 s of wall time a corner | | | 3 each |
+| varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
+
+All the benches together take about 440 CPU minutes. The last clean-clone
+`.ci/run` started at 02:29 and reached the end of its whole-macro benches at
+04:00, on a machine shared with other simulations, and was then stopped; no
+clean-clone run of the final code completed, so no CI time of the final code
+is given here.
+
+The live test-mode run sets the pace. With the test path on, the four
+squarers switch at the oscillation frequency and the divider and the logic's
+bridges follow, and the run takes 11 to 13 CPU minutes for each simulated
+microsecond against about 3.5 in normal mode (design notes, section 3.20).
