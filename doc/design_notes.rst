@@ -641,9 +641,65 @@ search bound never moved (the flip-flop captured at every offset tried), so
 no window is given there; the row is set at slow_cold and the capture check
 passed at fast_cold.
 
-The core's ``tuning`` and ``startup`` benches, which ``make crossings`` also
-runs, did not complete at the crossings on the extracted core for this design.
-They are listed in ``signoff/pending``.
+The core's ``tuning`` and ``startup`` benches ran on the extracted core at
+the same four corners (``signoff sim benches/crossings.toml tuning startup
+--corner NAME``, folders ``build/crossings/NAME``), as listed below. Each
+tuning run chose its own band code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f at 0.2 V (MHz)
+     - f at 1.0 V (MHz)
+     - Steepest (MHz/V)
+     - Smallest (MHz/V)
+     - Largest stress (V)
+     - Start-up swing (V)
+   * - slow_hot
+     - 2
+     - 394.9
+     - 414.2
+     - 39.8
+     - 3.2
+     - 1.278
+     - 0.420
+   * - fast_cold
+     - 7
+     - 391.7
+     - 418.7
+     - 41.5
+     - 18.1
+     - 1.650
+     - 0.558
+   * - slow_bcs
+     - 7
+     - 398.5
+     - 421.7
+     - 38.8
+     - 11.7
+     - 1.504
+     - 0.535
+   * - fast_wcs
+     - 1
+     - 392.7
+     - 416.9
+     - 43.2
+     - 8.3
+     - 1.445
+     - 0.468
+
+Start-up, order, gain, the smallest slope and the start state hold at every
+crossing. Three cases are listed rather than mended. At slow_hot the range is
+19.3 MHz and the bench's code meets 395 MHz and misses 415 MHz by 0.8 MHz,
+the same shortfall as ``tuning_low`` at slow_cold on the other end. At
+slow_bcs even the top code 7 meets 415 MHz and misses 395 MHz by 3.5 MHz,
+because slow devices with low-side passives run the bank out of capacitance. At fast_cold
+the varactor's gate-to-well voltage reaches the PDK's 1.65 V rating with no
+margin, because the cold fast devices give the largest swing (0.551 V at
+vtune 0.2 V), and the 1.5 V derating is missed there and at slow_bcs (1.504 V)
+as at fast_hot.
 
 4.3 Rows on the extracted core
 ------------------------------

@@ -226,8 +226,8 @@ benches. The findings and what the design now carries are listed below.
      - Serious
      - Row ``kvco_min`` (at least 1 MHz/V over every 0.1 V step). The smaller
        swing of F1 also reduces the varactor's inversion at vtune 1.0 V.
-     - ``tuning`` at every corner. ``make crossings`` runs it at the
-       crossings too, which has not completed yet (``signoff/pending``).
+     - ``tuning`` at every corner and at the four crossings (design notes,
+       section 4.2).
    * - F5
      - The short runs start from ``.ic`` without ``uic``, so the operating point
        drives 47 mA through the inductors and the tank swings far outside the
