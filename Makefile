@@ -92,11 +92,11 @@ $(EXTRACTED): $(GDS) layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice $@
 
 # The layout picture in doc/ is remade only here.
+# Drawing again leaves the GDS newer than the extraction, so extracted reruns.
 layout: rtl
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/qvco_core.py
-	signoff extract layout/extract.toml qvco_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice $(EXTRACTED)
+	$(MAKE) extracted
 	signoff run signoff/qvco_core.toml
 	signoff run $(CONFIG)
 
