@@ -792,11 +792,30 @@ below (``python3 -m benches.spread`` on that run's folder).
      - 404.02
      - 404.23
 
-``make mc`` also runs 20 seeds at slow_cold and at fast_hot. The slow_cold
-run completed with the command that the target runs (``signoff sim
-signoff/akavco.toml startup --corner slow_cold --samples 20``, folder
-``build/mc/slow_cold``). Its amplitude was 0.4203 V on average (sigma
-0.0010 V, least 0.4185 V), its settling 0.0630 us (sigma 0.0016 us, worst
-0.0658 us), and its phase error +0.244 degrees (sigma 0.366, so -0.85 to
-+1.34 degrees at 3 sigma), with I leading in all 20. The fast_hot run did not
-complete and is listed in ``signoff/pending``.
+``make mc`` also runs 20 seeds at slow_cold and at fast_hot, with the command
+that the target runs (``signoff sim signoff/akavco.toml startup --corner NAME
+--samples 20``, folders ``build/mc/slow_cold`` and ``build/mc/fast_hot``), and
+``python3 -m benches.spread`` on each folder. The table gives both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold mean / sigma / worst
+     - fast_hot mean / sigma / worst
+   * - Amplitude (V)
+     - 0.4203 / 0.0010 / 0.4185
+     - 0.5255 / 0.0015 / 0.5220
+   * - Settling from enable (us)
+     - 0.0630 / 0.0016 / 0.0658
+     - 0.0377 / 0.0010 / 0.0390
+   * - Phase error (deg)
+     - +0.244 / 0.366 / +1.34 at 3 sigma
+     - +0.055 / 0.579 / +1.79 at 3 sigma
+   * - I leads Q
+     - 1 in all 20
+     - 1 in all 20
+
+At fast_hot the 3-sigma range of the phase error is -1.68 to +1.79 degrees,
+the widest of the three corners and well inside 4 degrees. The fast_hot seeds
+took 98 to 126 CPU seconds each, 2207 s in all.
