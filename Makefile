@@ -17,7 +17,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS       := build/layout/qvco_core.gds
 EXTRACTED := build/extracted/qvco_core_merged.spice
 
-.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor layout check clean
+.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor model sweep flow logic layout check clean
 
 all: rtl extracted
 
@@ -75,6 +75,36 @@ crossings: rtl extracted
 
 varactor:
 	$(SIM) varactor --out build/varactor | tee build/varactor.log
+
+# ----------------------------------------------------------------------------
+# Real-number model: parameters at each corner, then the band sweeps
+# ----------------------------------------------------------------------------
+# The three corners' model benches run side by side; any that fails stops here.
+model: rtl extracted
+	@mkdir -p build/model model/params; set -e; pids=""; \
+	for corner in $(CORNERS); do \
+	    $(SIM) model --corner $$corner --samples 0 --out build/model/$$corner \
+	        > build/model/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do tail -n 25 build/model/$$corner.log; done; \
+	test $$status = 0
+	for corner in $(CORNERS); do \
+	    cp build/model/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt; \
+	done
+	$(MAKE) sweep
+
+sweep:
+	$(PYTHON) -m benches.model_sweep model/params build/model/sweep.csv
+
+# ----------------------------------------------------------------------------
+# Test logic through the PDK's stock OpenROAD flow
+# ----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py
+
+logic:
+	$(PYTHON) -m benches.logic
 
 # ----------------------------------------------------------------------------
 # Drawn core: layout, extraction with joined fingers, sign-off on it

@@ -24,6 +24,8 @@ FIXTURES = {
               "upper": [], "core": "xfix.xcore"},
     "alone": {"file": "core_alone.sp", "subckt": "akavco_core_alone",
               "upper": [], "core": "xfix.xcore"},
+    "driven": {"file": "core_driven.sp", "subckt": "akavco_core_driven",
+               "upper": [], "core": "xfix.xcore"},
     "macro": {"file": "macro_fixture.sp", "subckt": "akavco_macro_fixture",
               "upper": [ROOT / "cells/tspc_div8.spice", ROOT / "cells/akavco.spice"],
               "core": "xfix.xdut.xcore"},
@@ -91,8 +93,9 @@ class Run:
         lines += [f"osdi {osdi / name}" for name in OSDI]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def cells(self, replace=None):
-        files = [INCLUDE / "tank.sp", INCLUDE / self.fixture["file"], *self.fixture["upper"]]
+    def cells(self, replace=None, kind=None):
+        fixture = FIXTURES[kind] if kind else self.fixture
+        files = [INCLUDE / "tank.sp", INCLUDE / fixture["file"], *fixture["upper"]]
         text = self.netlist + "".join("\n" + path.read_text() for path in files)
         for old, new in (replace or {}).items():
             if text.count(old) != 1:
@@ -100,8 +103,9 @@ class Run:
             text = text.replace(old, new)
         return text
 
-    def simulate(self, name, body, outputs=(), replace=None):
-        deck = "\n".join([f"* {name}", self.header, self.cells(replace), OPTIONS, body, ".end", ""])
+    def simulate(self, name, body, outputs=(), replace=None, kind=None):
+        deck = "\n".join([f"* {name}", self.header, self.cells(replace, kind), OPTIONS, body,
+                          ".end", ""])
         (self.dir / f"{name}.sp").write_text(deck)
         for output in outputs:
             (self.dir / output).unlink(missing_ok=True)

@@ -48,6 +48,8 @@ def bench(run):
     figure("f_low_mhz", curve[VTUNE_LOW] / 1e6, 6)
     figure("f_high_mhz", curve[VTUNE_HIGH] / 1e6, 6)
     figure("f_mid_mhz", nominal / 1e6, 6)
+    for vtune in STEPS:
+        figure(f"f_vtune_{int(round(vtune * 10))}_mhz", curve[vtune] / 1e6, 6)
     figure("range_low_half_mhz", (nominal - curve[VTUNE_LOW]) / 1e6)
     figure("range_high_half_mhz", (curve[VTUNE_HIGH] - nominal) / 1e6)
     figure("kvco_max_mhz_v", max(slopes) / 1e6)

@@ -5,11 +5,19 @@
 * ----------------------------------------------------------------------------
 * One tank node: 100 nH half with Q 30 at 403 MHz, pad and two mixer gates
 * ----------------------------------------------------------------------------
-* The mixer switches' source and drain sit at vmix (vdd less 0.4 V) through
-* 1 kohm, so each gate sees the channel charge of a conducting switch.
 .subckt akavco_tank node tap vmix
+xind  tap  node akavco_inductor
+xload node vmix akavco_node_load
+.ends akavco_tank
+
+.subckt akavco_inductor tap node
 lhalf tap   inner 100n
 rhalf inner node  8.44
+.ends akavco_inductor
+
+* The mixer switches' source and drain sit at vmix (vdd less 0.4 V) through
+* 1 kohm, so each gate sees the channel charge of a conducting switch.
+.subckt akavco_node_load node vmix
 xpad  node  0     cparasitic c=0.25p
 xmixa da node sa 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=12p ad=12p ps=50u pd=50u
 xmixb db node sb 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=12p ad=12p ps=50u pd=50u
@@ -17,7 +25,7 @@ rda   da vmix 1k
 rsa   sa vmix 1k
 rdb   db vmix 1k
 rsb   sb vmix 1k
-.ends akavco_tank
+.ends akavco_node_load
 
 * ----------------------------------------------------------------------------
 * Control and tuning drivers

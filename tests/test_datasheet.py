@@ -1,0 +1,114 @@
+# ============================================================================
+# test_datasheet.py   Datasheet tables from hand-written runs
+# ============================================================================
+
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+@pytest.fixture
+def run():
+    return datasheet.open_run(CASES / "datasheet_run", CASES / "datasheet.toml")
+
+
+def results_by_name(run):
+    results = datasheet.judge(run.config, run.report, run.values)
+    return {result.row.name: result for result in results}
+
+
+# ----------------------------------------------------------------------------
+# Electrical characteristics
+# ----------------------------------------------------------------------------
+
+def test_row_over_three_corners(run):
+    result = results_by_name(run)["tuning_low"]
+    line = datasheet.characteristic(run.config, result)
+    assert line[2:7] == ["every corner", "390.6 MHz", "392.8 MHz", "397.4 MHz", "at most 395 MHz"]
+    assert line[7] == "extracted core, schematic squarers"
+    assert line[8] == "missed, open"
+
+
+def test_three_sigma_row_gives_mean_as_typical(run):
+    line = datasheet.characteristic(run.config, results_by_name(run)["phase_error"])
+    assert line[2] == "typical, 20 seeds, mean and 3 sigma"
+    assert line[3:6] == ["-1.05 deg", "0.16 deg", "1.37 deg"]
+
+
+def test_single_corner_row_is_not_typical(run):
+    line = datasheet.characteristic(run.config, results_by_name(run)["powerdown_current"])
+    assert line[2:6] == ["fast_hot only", "139.7 nA", "not at typical", "139.7 nA"]
+
+
+def test_rows_keep_their_origin(run):
+    origins = {row.name: row.origin for row in run.config.rows}
+    assert origins["tuning_low"] == "specification"
+    assert origins["oxide_stress_ends"] == "project"
+
+
+def test_pending_row_without_figure_is_shown_with_reason(run):
+    result = results_by_name(run)["logic_bench"]
+    line = datasheet.characteristic(run.config, result)
+    assert line[3:6] == ["not measured"] * 3
+    assert line[7:] == ["not built", "not measured, open"]
+    pending = datasheet.read_pending(CASES / "datasheet_pending")
+    items = {key: (status, reason) for key, status, reason in datasheet.open_items(pending, [run])}
+    assert items["datasheet:spec:logic_bench"] == ("not measured", "the logic bench is not written yet")
+    assert items["datasheet:spec:tuning_low"][0] == "missed"
+    assert items["model"][0] == "project item"
+
+
+# ----------------------------------------------------------------------------
+# Absent figures and sections
+# ----------------------------------------------------------------------------
+
+def test_missing_corner_fails(run):
+    result = results_by_name(run)["tuning_low"]
+    result.entries = [entry for entry in result.entries if entry[0] != "slow_cold"]
+    with pytest.raises(datasheet.DatasheetError, match="slow_cold"):
+        datasheet.characteristic(run.config, result)
+
+
+def test_passed_row_missing_from_values_fails(run):
+    del run.values["powerdown_current"]
+    with pytest.raises(datasheet.DatasheetError, match="powerdown_current"):
+        datasheet.judge(run.config, run.report, run.values)
+
+
+def test_row_without_figure_or_reason_fails(run):
+    for item in run.report["checks"]["spec"]["items"]:
+        item.pop("pending", None)
+    with pytest.raises(datasheet.DatasheetError, match="no pending reason"):
+        datasheet.judge(run.config, run.report, run.values)
+
+
+def test_report_without_checks_fails(tmp_path):
+    shutil.copytree(CASES / "datasheet_run", tmp_path / "run")
+    path = tmp_path / "run/report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="checks"):
+        datasheet.read_report(tmp_path / "run")
+
+
+def test_blank_cell_is_refused():
+    with pytest.raises(datasheet.DatasheetError, match="blank"):
+        datasheet.list_table(["Row", "Min"], [["tuning_low", " "]])
+
+
+def test_garbled_figure_fails(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("band_code = 4\nf_mid_mhz = nan\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a figure"):
+        datasheet.read_figures(path)
