@@ -17,7 +17,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS       := build/layout/qvco_core.gds
 EXTRACTED := build/extracted/qvco_core_merged.spice
 
-.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor model sweep flow logic layout check clean
+.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor model sweep flow logic datasheet layout check clean
 
 all: rtl extracted
 
@@ -105,6 +105,13 @@ flow:
 
 logic:
 	$(PYTHON) -m benches.logic
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last sign-off runs and the model sweep
+# ----------------------------------------------------------------------------
+# Runs no transistor simulation: signoff run on both configurations comes first.
+datasheet: sweep
+	$(PYTHON) doc/datasheet.py
 
 # ----------------------------------------------------------------------------
 # Drawn core: layout, extraction with joined fingers, sign-off on it

@@ -517,6 +517,40 @@ probes now take the flattened names when the netlist has them, and any
 run at fast_hot with code 7 and vtune 0.2 V then gave 1.333 V gate to drain on
 the band switches, below the varactor's 1.626 V.
 
+3.23 First model 0.6 to 0.85% low
+-----------------------------------
+
+The first model took the coupling pair's fundamental current as (2/pi) times
+its tail current at the operating point, as for a pair that switches fully.
+It read 402.0, 397.5 and 403.4 MHz against the core's 404.9, 400.9 and
+406.0 MHz at typical, slow_cold and fast_hot, 0.72%, 0.85% and 0.63% low.
+The core was then driven at its settled amplitude with the four tank nodes on
+sinusoids (I leading Q), once with Q driven and once with Q held at its DC
+level. The Q-held run gave 1.603 pF a node at typical, within 0.2% of the
+model's large-signal tank capacitance (1.607 pF), so the capacitance was
+right. The difference of the two runs gave a coupling current of 187 uS times
+the amplitude, 93 uA, against the 60 uA of the estimate. The resistive tails
+let the pairs' current rise with the swing, because the common source node
+follows the higher gate. The model now takes the coupling's magnitude and lag
+from those two driven runs, and its error is under 0.12% at every corner.
+
+3.24 Model divider starting unknown
+-----------------------------------
+
+The model's divider and order sampler were cleared only by a falling
+``test_en``. With ``test_en`` high from the start of a logic run, ``div_out``
+stayed unknown, and the test logic read a count of 0 with ``done`` raised and
+no error. The model's divider now starts at 0, and the logic testbench also
+lowers ``test_en`` during reset.
+
+3.25 Logic and flow figures under a doubled name
+------------------------------------------------
+
+The logic and flow benches printed ``logic.failures`` and
+``flow.route_violations``, and ``signoff`` puts the bench's name in front of
+each figure it reads, so neither row found a value. Both benches now print
+the bare names (``failures``, ``route_violations``).
+
 4. Corners, mismatch and crossings
 ==================================
 
@@ -819,3 +853,146 @@ that the target runs (``signoff sim signoff/akavco.toml startup --corner NAME
 At fast_hot the 3-sigma range of the phase error is -1.68 to +1.79 degrees,
 the widest of the three corners and well inside 4 degrees. The fast_hot seeds
 took 98 to 126 CPU seconds each, 2207 s in all.
+
+5. Model and test logic
+=======================
+
+5.1 Model parameters
+--------------------
+
+The real-number model (``model/akavco_model.sv``) takes its parameters at
+each corner from block runs in the ``model`` bench, on the extracted core with
+its squarers, pads and mixer gates. The tank capacitance a node is the sum of
+three parts. The rest of the node (core, squarers, bank and wiring) comes from
+an AC run at the operating point for every band code, with the varactors' and
+loads' own small-signal capacitance taken out. The varactor's C-V (one
+instance, gate against well) and the node load's C-V (pad and mixer gates)
+come from AC runs of those devices alone, and the model takes their
+large-signal value over the swing as a describing function. The inductor
+half's parallel inductance and loss come from its own AC run at 403 MHz. The
+loss of a node with the pairs off gives the loaded Q, and the coupling's
+current and lag come from the two driven runs of section 3.23. The growth
+rate is the small-signal one of the I-leading mode, from the AC runs with I
+and with Q driven, and the final amplitude is the core's own in the same
+bench. No parameter is taken from a measured frequency.
+
+The parameters of each corner are listed below, from ``make model`` (folders
+``build/model/CORNER``). Capacitances are a node's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Band code nearest 403 MHz
+     - 5
+     - 4
+     - 7
+   * - Node at the operating point (pF)
+     - 1.563
+     - 1.612
+     - 1.578
+   * - Model tank, large signal (pF)
+     - 1.607
+     - 1.635
+     - 1.608
+   * - Driven core with Q held (pF)
+     - 1.603
+     - 1.627
+     - 1.610
+   * - Loaded Q
+     - 21.05
+     - 21.44
+     - 21.23
+   * - Coupling, small signal (uS)
+     - 521
+     - 442
+     - 593
+   * - Coupling, driven (uS)
+     - 187
+     - 166
+     - 225
+   * - Coupling lag (deg)
+     - 29.3
+     - 29.3
+     - 29.1
+   * - Coupling ratio m
+     - 0.868
+     - 0.760
+     - 1.044
+   * - Growth rate (1/us)
+     - 235
+     - 196
+     - 258
+
+5.2 Agreement
+-------------
+
+The model against the extracted core at vtune 0.6 V is given below, from the
+same runs. The start-up time and amplitude are printed beside the core's and
+gate nothing. The amplitude is the core's own, taken as a parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Core frequency (MHz)
+     - 404.94
+     - 400.87
+     - 406.02
+   * - Model frequency (MHz)
+     - 404.93
+     - 400.41
+     - 406.39
+   * - Error (%)
+     - -0.003
+     - -0.116
+     - +0.090
+   * - Core start-up (us)
+     - 0.046
+     - 0.062
+     - 0.036
+   * - Model start-up (us)
+     - 0.055
+     - 0.065
+     - 0.051
+   * - Amplitude (V)
+     - 0.497
+     - 0.421
+     - 0.527
+
+The model starts up 5 to 40% slower than the core. Its envelope grows at the
+small-signal rate from the I-leading mode's share of the 10 uV kick, while the
+core's enable edge adds a larger kick of its own. The model's band sweep
+agrees with the band-step table of section 4.1 within 0.8 MHz at every code
+(for example 427.2 against 426.8 MHz at code 0 and 397.4 against 397.5 MHz at
+code 7 at typical). The ``band_steps`` row holds the smallest step between
+adjacent codes of the small-signal tank at 1 MHz or more (3.07 MHz at
+typical).
+
+5.3 Test logic
+--------------
+
+The self-checking testbench runs the model at the typical corner with the test
+logic in Icarus. It checks counts at five frequencies against the model's
+frequency times 0.4 us within 1, the order bit with I and with Q leading, a
+dead oscillator after a good count without a reset, saturation at 255 from a
+bench clock above the macro's range, ``start`` pulsed during a window, reset
+inside a window and ``start`` on a reference edge. All 12 cases passed, and
+the reset test found no unknown output bit at the first reference edge after
+reset (``signoff sim signoff/akavco.toml logic``, 20 CPU seconds). With the
+planted short window the 11 count checks fail, reading 10 to 12 counts low.
+
+The logic goes through the PDK's stock OpenROAD flow with the reference at
+200 ns and the divided clock at 14 ns, 25% above the 56 MHz that the 450 MHz
+top of the range gives, as asynchronous clocks with a 5% derate. It places 149
+cells (36 flip-flops) in 4,899 um2 of core. The router left no violation, and
+the worst slacks were 12.04 ns setup and 0.39 ns hold at the slow corner and
+13.08 ns setup and 0.13 ns hold at the fast corner (``signoff sim
+signoff/akavco.toml flow``, about 65 CPU seconds). The slacks are timed on
+the flow's one nominal extraction at each corner's Liberty.

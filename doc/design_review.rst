@@ -73,8 +73,11 @@ The serious findings, their fixes and their coverage are listed in the table.
        built from capacitance alone misses the 1% agreement.
      - Serious
      - The trim cmim centres the I-leading mode, not the resonance. The model
-       will take the coupling ratio and loaded Q from block runs.
-     - ``model_agreement``, which comes with the model (pending).
+       takes the coupling ratio and loaded Q from block runs at each corner,
+       the coupling from the core driven at its settled amplitude, because the
+       small-signal coupling is nearly three times the large-signal one.
+     - ``model_agreement`` at every corner: -0.003%, -0.116% and +0.090% at
+       typical, slow_cold and fast_hot (design notes, sections 3.23 and 5.2).
    * - R6
      - Band searches, a long whole-macro run and fault reruns do not close in
        CI time on 2 cores.

@@ -9,6 +9,11 @@ through an rppd tail resistor behind an enable switch, tuning is by thin-oxide
 PMOS varactors and a 3-bit cap_cmim band bank, and a test path lets a tester
 read the frequency and the quadrature order.
 
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics over
+the corners, the tuning curves of every band code, the test-mode sequence, the
+layout and the verification status. `make datasheet` builds it from the last
+`signoff run` of both configurations and the model's sweeps.
+
 ## 1. Block diagram
 
 ```
@@ -67,8 +72,11 @@ The specification's rows are listed below.
 | squarer_stability | at least 60 degrees | 89.2 degrees | slow_cold | met |
 | squarer_startup | at most 200 ns | 14.9 ns | slow_cold | met |
 | core_swing | at least 0.3 V, drawn core alone | 0.438 V | slow_cold | met |
-| model_agreement | within 1% | no model yet | | pending |
-| logic and flow rows | | not built yet | | pending |
+| model_agreement | within 1% | -0.003%, -0.116%, +0.090% (typical, slow_cold, fast_hot) | every corner | met |
+| logic_bench | no failed check | 0 of 12 cases | typical, Icarus | met |
+| logic_reset | no unknown output after reset | 0 | typical, Icarus | met |
+| flow_routing | no router violation | 0 | stock OpenROAD flow | met |
+| flow setup and hold, slow and fast | slack not negative, 5% derate | setup 12.04 and 13.08 ns, hold 0.39 and 0.13 ns (slow, fast) | stock OpenROAD flow | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -101.4 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
 
 The project's own rows, from the reviews of the plan and of the first cut,
@@ -89,6 +97,7 @@ are listed below.
 | start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.86 | fast_hot |
 | divider_ratio | 8 at 450 MHz | 8 | every corner |
 | divider_idle_hold | no divider edge with a parked clock | 0 | every corner |
+| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 3.07 MHz | typical |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
@@ -144,7 +153,12 @@ make check                        # tests, then signoff run on every configurati
 
 `make corners`, `make mc` and `make crossings` run the corner, mismatch and
 crossing sweeps outside CI, and `make varactor` the varactor's large-signal
-C-V at the three corners. `make extracted` draws the core
+C-V at the three corners. `make model` runs the model bench at the three
+corners, writes their parameters to `model/params/` and runs the model's
+sweeps of every band code against vtune (`make sweep` alone reruns the sweeps
+from the committed parameters). `make logic` runs the test logic's testbench
+and reset test in Icarus, `make flow` takes the test logic through the PDK's
+stock OpenROAD flow, and `make datasheet` builds the datasheet. `make extracted` draws the core
 (`layout/qvco_core.py`), extracts it and joins the extracted MOS fingers into
 the devices of the schematic (`layout/merge_fingers.py`). Every bench that
 simulates `qvco_core` uses that extracted netlist.
@@ -154,16 +168,20 @@ The bench fixtures are SPICE subcircuits under `benches/include/`:
 `akavco_drivers` (vtune network and standard-cell control drivers),
 `akavco_core_fixture` (the core with its four squarers, used by the start-up,
 tuning, wrong-mode and noise benches), `akavco_core_alone` (the core bench of
-the drawn core) and `akavco_macro_fixture` (the whole macro, used by the
-whole, dead, order, supply and power-down benches). Each file gives the
+the drawn core), `akavco_core_driven` (the core and its loads with the tank
+nodes as ports, for the model bench's AC and driven runs) and
+`akavco_macro_fixture` (the whole macro, used by the whole, dead, order,
+supply and power-down benches). Each file gives the
 instance line for a deck run by hand.
 
 ## 5. Tools
 
 The project needs ngspice 45 with the XSPICE d_cosim code model, Icarus Verilog
 (`iverilog`, for the test logic's d_cosim image), KLayout with the PDK's
-PCells (for the drawn core), Python 3 with NumPy and pytest, the IHP SG13G2
-PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
+PCells (for the drawn core), OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys (for the test logic's flow), Python 3 with NumPy, pytest
+and matplotlib (for the datasheet's plots), the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the
 design machines, which also runs the core's DRC, LVS and extraction. A bench
 stops with a message when `PDK_ROOT` is unset. `signoff` judges every row of the
 specification from the project's benches. Only a `SIGNOFF PASS` verdict is
