@@ -172,7 +172,7 @@ def running_kicks():
             kick("irun_q", "qp", "qn", charge, RUN_KICK + quarter)]
 
 
-def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False):
+def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False, kind=None):
     """Supplies, stimulus and the fixture instance; en and test_en are PWL strings or levels."""
     vdd = run.vdd
     vdd_tank = vdd if vdd_tank is None else vdd_tank
@@ -190,9 +190,10 @@ def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False):
     lines += [f"vb{bit} bs{bit} 0 {value * vdd}" for bit, value in enumerate(bits(code))]
     if running:
         lines += running_kicks()
-    outputs = " div_out order_out" if run.kind == "macro" else ""
+    kind = kind or run.kind
+    outputs = " div_out order_out" if kind == "macro" else ""
     lines += ["", f"xfix ip in qp qn vts ens tes bs0 bs1 bs2{outputs} vdd vdrv vmix "
-                  f"{run.fixture['subckt']}"]
+                  f"{FIXTURES[kind]['subckt']}"]
     return "\n".join(lines)
 
 

@@ -41,15 +41,13 @@ The core (`qvco_core`) is drawn, and every row that simulates it is judged on
 its extracted netlist: Magic's capacitance extraction of the layout, with the
 MOS fingers joined into the schematic's devices. The squarers, divider and
 order sampler are simulated from their schematics with estimated wire loads.
-The figures below come from the last clean-clone `.ci/run` of this design
-(`signoff run signoff/akavco.toml`, folder `build/signoff/akavco`), except the
-tuning rows, whose benches ran past their time-out in that run and are taken
-from `signoff sim signoff/akavco.toml tuning` at each corner on the final
-code (folders `build/final_tuning_CORNER`), and `core_swing`, from
-`signoff run signoff/qvco_core.toml` (folder `build/signoff/qvco_core`, SIGNOFF
-PASS). Each bench chose its band code at its own corner. Where a row holds at
-every corner, the worst corner's figure is given. Rows not met, and parts not
-built, are listed in `signoff/pending` with their reasons.
+The figures below come from the clean-clone `.ci/run` of commit b7b9c40 on
+2026-12-21 (`signoff run signoff/akavco.toml`, folder `build/signoff/akavco`,
+SIGNOFF OPEN with only the two pending rows failing, and `signoff run
+signoff/qvco_core.toml`, folder `build/signoff/qvco_core`, SIGNOFF PASS). Each
+bench chose its band code at its own corner. Where a row holds at every
+corner, the worst corner's figure is given. Rows not met are listed in
+`signoff/pending` with their reasons.
 
 The specification's rows are listed below.
 
@@ -97,7 +95,7 @@ are listed below.
 | start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.86 | fast_hot |
 | divider_ratio | 8 at 450 MHz | 8 | every corner |
 | divider_idle_hold | no divider edge with a parked clock | 0 | every corner |
-| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 3.07 MHz | typical |
+| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 2.77 MHz | fast_hot |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
@@ -191,35 +189,36 @@ list, `signoff/pending`, which CI prints.
 ## 6. Bench CPU time
 
 The CPU time of each bench, one ngspice thread, is given below for one run
-at one corner, as printed by the bench (`cpu_s`), on the extracted core. The
-figures come from the clean-clone `.ci/run` of this design, except where a
-cell names another run. That run shared the machine with other simulations,
-and its tuning benches ran past their 15-minute limit there (now 30), so
-their figures are from `signoff sim signoff/akavco.toml tuning` at each
-corner on the final code (folders `build/final_tuning_CORNER`). The deck
-benches print no CPU time and are given as the wall time of their runs. The aim of 30 minutes for CI, 20 CPU minutes a bench run and 200 CPU
-minutes in all is missed, as `signoff/pending` records (`whole_cpu_time`).
+at one corner, as printed by the bench (`cpu_s`), on the extracted core, from
+the clean-clone `.ci/run` of commit b7b9c40. The deck benches print no CPU
+time and are given as the wall time of their runs. The same benches took about
+2.4 times as long in the earlier runs that the design notes quote, on another
+machine of the same kind.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 3329 s | 2712 s | 3939 s | 3 |
-| dead | 1543 s | 1293 s | 1834 s | 3 |
-| startup | 250 s | 233 s | 276 s | 3, and 20 seeds of 194 to 257 s (4438 s in all) at typical |
-| tuning | 588 s | 586 s | 606 s | 3 |
-| wrongmode | 517 s | 528 s | 548 s | 3 |
-| order | 272 s | 204 s | 298 s | 3, and 3 more for the planted fault |
-| supply | 401 s | | | 1 |
-| powerdown | | | 5 s | 1 |
-| noise | 63 s | | | 1 |
-| core (drawn core alone) | 73 s | 58 s | 80 s | 3 (`signoff/qvco_core.toml`) |
-| squarer, divider, sampler | about 20 s, 150 s and 150 s of wall time a corner | | | 3 each |
+| whole | 1323 s | 1106 s | 1559 s | 3 |
+| dead | 594 s | 506 s | 690 s | 3 |
+| startup | 101 s | 92 s | 108 s | 3, and 20 seeds of 97 to 114 s (2081 s in all) at typical |
+| tuning | 287 s | 299 s | 291 s | 3 |
+| wrongmode | 229 s | 225 s | 236 s | 3 |
+| order | 115 s | 98 s | 137 s | 3, and 3 more (79 to 116 s) for the planted fault |
+| model | 105 s | 99 s | 115 s | 3, and 3 more (93 to 97 s) for the planted fault |
+| supply | 175 s | | | 1 |
+| powerdown | | | 2 s | 1 |
+| noise | 31 s | | | 1 |
+| logic (Icarus) | 23 s | | | 1, and 1 more (19 s) for the planted fault |
+| flow (OpenROAD, one thread) | 72 s | | | 1 |
+| core (drawn core alone) | 31 s | 27 s | 36 s | 3 (`signoff/qvco_core.toml`) |
+| squarer, divider, sampler | 8 to 11 s, 63 to 67 s and 52 to 57 s of wall time a corner | | | 3 each |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 
-All the benches together take about 440 CPU minutes. The last clean-clone
-`.ci/run` started at 02:29 and reached the end of its whole-macro benches at
-04:00, on a machine shared with other simulations, and was then stopped; no
-clean-clone run of the final code completed, so no CI time of the final code
-is given here.
+All the benches and fault reruns together took 196 CPU minutes, and the
+whole `.ci/run` took 37.5 minutes on 8 cores (06:30 to 07:08). The aim of 30
+minutes for CI and 20 CPU minutes a bench run is missed, because the whole
+bench takes 22 and 26 CPU minutes at typical and fast_hot, as
+`signoff/pending` records (`whole_cpu_time`). The total is within the 200
+CPU minutes of the aim.
 
 The live test-mode run sets the pace. With the test path on, the four
 squarers switch at the oscillation frequency and the divider and the logic's
