@@ -1116,9 +1116,10 @@ def section_testmode(inputs):
         "#. Wait for done, then read count and order. An order of 1 means that I leads Q.",
         "",
         "From a start in the middle of a reference cycle, done rises 23.5 reference cycles "
-        "later. The start passes a two-cycle synchroniser, the counter is cleared in one cycle, "
-        "a two-cycle guard lets the test path settle, the window lasts 16 cycles, and a "
-        "three-cycle drain precedes the capture. done then stays high until the next start or "
+        "later. The start passes a two-cycle synchroniser, a two-cycle guard lets the test "
+        "path settle and clears the counter in its first cycle, the window lasts 16 cycles, "
+        "and a three-cycle drain precedes the capture. done then stays high until the next "
+        "start or "
         "reset. The counter and its window synchroniser are cleared asynchronously before each "
         "window, so a stopped oscillator reads 0 on a later measurement without a reset.",
         "",

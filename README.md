@@ -134,9 +134,10 @@ The test logic (`rtl/akavco_test.sv`) has the ports below.
 | done | output | High from the capture until the next start or reset |
 | window | output | High during the 16 reference cycles of the count window |
 
-A measurement takes 23.5 reference cycles from a mid-cycle start: a
-two-cycle synchroniser, a one-cycle clear of the counter, a two-cycle settle
-guard, the 16-cycle window and a three-cycle drain before the capture. The
+A measurement takes 23.5 reference cycles from a mid-cycle start: half a
+cycle to the first edge, a two-cycle synchroniser, a two-cycle settle guard
+whose first cycle clears the counter, the 16-cycle window and a three-cycle
+drain before the capture. The
 counter and its window synchroniser are cleared asynchronously before each
 window, so a stopped oscillator reads 0 on a later measurement without a reset.
 
