@@ -79,18 +79,11 @@ varactor:
 # ----------------------------------------------------------------------------
 # Real-number model: parameters at each corner, then the band sweeps
 # ----------------------------------------------------------------------------
-# The three corners' model benches run side by side; any that fails stops here.
 model: rtl extracted
-	@mkdir -p build/model model/params; set -e; pids=""; \
+	@mkdir -p build model/params
+	set -o pipefail; $(SIM) model --samples 0 --out build/model | tee build/model.log
 	for corner in $(CORNERS); do \
-	    $(SIM) model --corner $$corner --samples 0 --out build/model/$$corner \
-	        > build/model/$$corner.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for corner in $(CORNERS); do tail -n 25 build/model/$$corner.log; done; \
-	test $$status = 0
-	for corner in $(CORNERS); do \
-	    cp build/model/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt; \
+	    cp build/model/spec/model/$$corner/params.txt model/params/$$corner.txt; \
 	done
 	$(MAKE) sweep
 

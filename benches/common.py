@@ -165,6 +165,22 @@ def kick(name, plus, minus, charge, start, width=0.1e-9):
     return f"{name} {minus} {plus} pulse(0 {current:g} {start:g} 20p 20p {width - 40e-12:g})"
 
 
+# Real enable edge at 0.1 us with a 10 uV differential kick on I: 8 aC moves
+# ip up and in down by about 5 uV each.
+ENABLE = 100e-9
+KICK_CHARGE = 8e-18
+
+
+def enable_edge(run):
+    return pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
+
+
+def enabled(run, code, vtune):
+    """The fixture at code and vtune, started by the enable edge and its kick on I."""
+    return fixture(run, code, vtune, enable_edge(run), 0) + "\n" + \
+        f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
+
+
 def running_kicks():
     charge = RUN_KICK_V * NODE_CAP
     quarter = 0.25 / TARGET_HZ

@@ -17,8 +17,8 @@ DEFAULT_PARAMS = ROOT / "model/params/typical.txt"
 
 # top module, its summary figure, sources besides the testbench
 RUNS = [
-    ("akavco_test_tb",       "logic.failures",       [MODEL, RTL]),
-    ("akavco_test_reset_tb", "logic.reset_unknowns", [RTL]),
+    ("akavco_test_tb",       "failures",       [MODEL, RTL]),
+    ("akavco_test_reset_tb", "reset_unknowns", [RTL]),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -90,7 +90,7 @@ def simulate(top, figure, sources, params, folder):
         raise BenchError(f"{top} printed {values[0]!r} for {figure}, not a whole number") from None
 
     # A failed case holds at least one failed check.
-    if figure == "logic.failures" and (failed_cases > value or (value > 0) != (failed_cases > 0)):
+    if figure == "failures" and (failed_cases > value or (value > 0) != (failed_cases > 0)):
         raise BenchError(f"{top} printed {failed_cases} failed cases and {value} failed checks")
     return value
 
@@ -107,7 +107,7 @@ def main(argv):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     # signoff puts the bench's name in front of each figure
     for figure, value in results:
-        print(f"{figure.split('.', 1)[1]} = {value}")
+        print(f"{figure} = {value}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 
 

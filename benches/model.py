@@ -12,18 +12,16 @@ import numpy as np
 
 from measure import oscillation
 
-from .common import (ROOT, BenchError, NODES, bits, figure, fixture, log, main, nearest_band,
-                     pwl, transient)
+from .common import (ENABLE, ROOT, BenchError, NODES, bits, enabled, figure, fixture, log, main,
+                     nearest_band, transient)
 
 FREQUENCY = 403e6
 OMEGA = 2 * math.pi * FREQUENCY
 VTUNE = 0.6
 CODES = range(8)
 
-ENABLE = 100e-9
 STOP = 0.6e-6
 FINAL = (0.45e-6, 0.6e-6)
-KICK_CHARGE = 8e-18
 # The 10 uV kick on I alone splits evenly between the two modes, so the
 # I-leading mode starts from 2.5 uV on each node.
 KICK_V = 2.5e-6
@@ -300,9 +298,7 @@ def run_model(run, params_file, code, vtune):
 # ----------------------------------------------------------------------------
 
 def transistor_startup(run, code):
-    en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
-    body = fixture(run, code, VTUNE, en, 0) + "\n" + \
-        f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
+    body = enabled(run, code, VTUNE)
     run.simulate("startup", body + "\n" + transient(STOP, NODES, "startup.txt"), ["startup.txt"])
     wave = run.waveform("startup.txt", NODES, STOP)
     result = oscillation.settled(wave, FINAL, ENABLE)

@@ -6,13 +6,11 @@ import math
 
 from measure import oscillation
 
-from .common import (BenchError, NODES, figure, fixture, log, main, nearest_band, pwl,
+from .common import (ENABLE, BenchError, NODES, enabled, figure, log, main, nearest_band,
                      report_stress, stress_control, stress_vectors, transient)
 
-ENABLE = 100e-9
 STOP = 1.75e-6
 FINAL = (1.6e-6, 1.75e-6)
-KICK_CHARGE = 8e-18
 
 # No frequency is judged here, so the step cap is 80 ps, 31 points a cycle.
 LONG_STEP = "80p"
@@ -20,10 +18,7 @@ LONG_STEP = "80p"
 
 def bench(run):
     code, _ = nearest_band(run)
-    en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
-    # 8 aC moves ip up and in down by about 5 uV each, a 10 uV differential kick
-    body = fixture(run, code, 0.6, en, 0) + "\n" + \
-        f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
+    body = enabled(run, code, 0.6)
     text = run.simulate("startup", body + "\n" + transient(
         STOP, NODES, "startup.txt", stress_vectors(run), stress_control(run, FINAL[0]),
         maxstep=LONG_STEP),

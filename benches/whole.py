@@ -8,8 +8,8 @@ import os
 from measure import oscillation
 
 from . import testmode
-from .common import (NODES, BenchError, figure, fixture, log, main, mean_over, nearest_band,
-                     pwl, report_stress, stress_control, stress_vectors, transient)
+from .common import (ENABLE, NODES, BenchError, enabled, figure, log, main, mean_over,
+                     nearest_band, pwl, report_stress, stress_control, stress_vectors, transient)
 
 # The enable edge and normal mode run without the logic, and test mode then
 # runs with the logic from a running tank. The logic's bridges double the
@@ -17,9 +17,7 @@ from .common import (NODES, BenchError, figure, fixture, log, main, mean_over, n
 # share the 80 ps step cap, so the count and the normal-mode frequency carry
 # the same small numerical frequency error.
 
-ENABLE = 0.1e-6
 NORMAL = (1.6e-6, 1.75e-6)
-KICK_CHARGE = 8e-18
 
 
 def operating_point(run):
@@ -34,9 +32,7 @@ def operating_point(run):
 
 
 def normal_mode(run, code, vtune):
-    en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
-    body = fixture(run, code, vtune, en, 0) + "\n" + \
-        f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
+    body = enabled(run, code, vtune)
     written = NODES + ["i(vdd)"]
     stop = NORMAL[1]
     text = run.simulate("normal", body + "\n" + transient(

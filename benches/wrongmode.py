@@ -4,10 +4,9 @@
 
 from measure import oscillation
 
-from .common import (NODES, TARGET_HZ, figure, fixture, kick, log, main, nearest_band, pwl,
-                     transient)
+from .common import (ENABLE, NODES, TARGET_HZ, enable_edge, figure, fixture, kick, log, main,
+                     nearest_band, transient)
 
-ENABLE = 100e-9
 KICK = ENABLE + 2e-9
 STOP = ENABLE + 1.5e-6
 FINAL = (STOP - 150e-9, STOP)
@@ -28,8 +27,7 @@ def kicks(case):
 
 
 def final_lag(run, code, case):
-    en = pwl((0, 0), (ENABLE, 0), (ENABLE + 0.1e-9, run.vdd))
-    body = fixture(run, code, 0.6, en, 0) + "\n" + "\n".join(kicks(case))
+    body = fixture(run, code, 0.6, enable_edge(run), 0) + "\n" + "\n".join(kicks(case))
     run.simulate(case, body + "\n" + transient(STOP, NODES, f"{case}.txt", maxstep="80p"),
                  [f"{case}.txt"])
     wave = run.waveform(f"{case}.txt", NODES, STOP)

@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.startup import ENABLE  # noqa: E402
+from benches.common import ENABLE  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")

@@ -877,7 +877,7 @@ and with Q driven, and the final amplitude is the core's own in the same
 bench. No parameter is taken from a measured frequency.
 
 The parameters of each corner are listed below, from ``make model`` (folders
-``build/model/CORNER``). Capacitances are a node's.
+``build/model/spec/model/CORNER``). Capacitances are a node's.
 
 .. list-table::
    :header-rows: 1

@@ -48,6 +48,7 @@ module akavco_model #(
     string path, key, line;
     real   index, value;
     int    fd, fields, rest_seen, scalars;
+    bit    scalar;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "akavco_model: no +model_params=FILE");
     fd = $fopen(path, "r");
@@ -63,60 +64,35 @@ module akavco_model #(
       fields = $sscanf(line, "%s %g %g", key, index, value);
       if (fields != 3)
         $fatal(1, "akavco_model: unreadable line in %s: %s", path, line);
-      if (key == "vdd") begin
-        vdd = value;
-        scalars++;
-      end
-      else if (key == "l_p") begin
-        l_p = value;
-        scalars++;
-      end
-      else if (key == "n_var") begin
-        n_var = value;
-        scalars++;
-      end
-      else if (key == "g_p") begin
-        g_p = value;
-        scalars++;
-      end
-      else if (key == "i_c1") begin
-        i_c1 = value;
-        scalars++;
-      end
-      else if (key == "phi") begin
-        phi = value;
-        scalars++;
-      end
-      else if (key == "growth") begin
-        growth = value;
-        scalars++;
-      end
-      else if (key == "a_final") begin
-        a_final = value;
-        scalars++;
-      end
-      else if (key == "kick") begin
-        kick = value;
-        scalars++;
-      end
-      else if (key == "square_min") begin
-        square_min = value;
-        scalars++;
-      end
+      scalar = 1'b1;
+      if      (key == "vdd"       ) vdd        = value;
+      else if (key == "l_p"       ) l_p        = value;
+      else if (key == "n_var"     ) n_var      = value;
+      else if (key == "g_p"       ) g_p        = value;
+      else if (key == "i_c1"      ) i_c1       = value;
+      else if (key == "phi"       ) phi        = value;
+      else if (key == "growth"    ) growth     = value;
+      else if (key == "a_final"   ) a_final    = value;
+      else if (key == "kick"      ) kick       = value;
+      else if (key == "square_min") square_min = value;
       else if (key == "c_rest") begin
         c_rest[int'(index)] = value;
         rest_seen = rest_seen | (1 << int'(index));
+        scalar = 1'b0;
       end else if (key == "c_var") begin
         var_volts[var_points]  = index;
         var_farads[var_points] = value;
         var_points++;
+        scalar = 1'b0;
       end else if (key == "c_load") begin
         load_volts[load_points]  = index;
         load_farads[load_points] = value;
         load_points++;
+        scalar = 1'b0;
       end else begin
         $fatal(1, "akavco_model: unknown parameter %s in %s", key, path);
       end
+      scalars += scalar;
     end
     $fclose(fd);
     if (scalars != 10 || rest_seen != 8'hFF || var_points < 2 || load_points < 2)

@@ -85,7 +85,7 @@ module akavco_test_reset_tb;
     div_run  = 1'b1;
     sample("after release");
 
-    $display("logic.reset_unknowns = %0d", unknowns);
+    $display("reset_unknowns = %0d", unknowns);
     $finish;
   end
 

@@ -348,7 +348,7 @@ module akavco_test_tb;
     if (finished) check_count();
     close_case("start_on_edge");
 
-    $display("logic.failures = %0d", failures);
+    $display("failures = %0d", failures);
     $finish;
   end
 
@@ -356,7 +356,7 @@ module akavco_test_tb;
   initial begin
     repeat (RUN_LIMIT) @(posedge ref_clk);
     $display("case watchdog: FAIL (bench still running after %0d reference cycles)", RUN_LIMIT);
-    $display("logic.failures = %0d", failures + 1);
+    $display("failures = %0d", failures + 1);
     $finish;
   end
 
