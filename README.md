@@ -41,7 +41,7 @@ The core (`qvco_core`) is drawn, and every row that simulates it is judged on
 its extracted netlist: Magic's capacitance extraction of the layout, with the
 MOS fingers joined into the schematic's devices. The squarers, divider and
 order sampler are simulated from their schematics with estimated wire loads.
-The figures below come from the clean-clone `.ci/run` of commit b7b9c40 on
+The figures below come from the clean-clone `.ci/run` of commit 39a6fa2 on
 2026-12-21 (`signoff run signoff/akavco.toml`, folder `build/signoff/akavco`,
 SIGNOFF OPEN with only the two pending rows failing, and `signoff run
 signoff/qvco_core.toml`, folder `build/signoff/qvco_core`, SIGNOFF PASS). Each
@@ -191,33 +191,33 @@ list, `signoff/pending`, which CI prints.
 
 The CPU time of each bench, one ngspice thread, is given below for one run
 at one corner, as printed by the bench (`cpu_s`), on the extracted core, from
-the clean-clone `.ci/run` of commit b7b9c40. The deck benches print no CPU
+the clean-clone `.ci/run` of commit 39a6fa2. The deck benches print no CPU
 time and are given as the wall time of their runs. The same benches took about
 2.4 times as long in the earlier runs that the design notes quote, on another
 machine of the same kind.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 1323 s | 1106 s | 1559 s | 3 |
-| dead | 594 s | 506 s | 690 s | 3 |
-| startup | 101 s | 92 s | 108 s | 3, and 20 seeds of 97 to 114 s (2081 s in all) at typical |
-| tuning | 287 s | 299 s | 291 s | 3 |
-| wrongmode | 229 s | 225 s | 236 s | 3 |
-| order | 115 s | 98 s | 137 s | 3, and 3 more (79 to 116 s) for the planted fault |
-| model | 105 s | 99 s | 115 s | 3, and 3 more (93 to 97 s) for the planted fault |
-| supply | 175 s | | | 1 |
+| whole | 1264 s | 1048 s | 1473 s | 3 |
+| dead | 595 s | 489 s | 673 s | 3 |
+| startup | 84 s | 78 s | 92 s | 3, and 20 seeds of 83 to 89 s (1716 s in all) at typical |
+| tuning | 233 s | 238 s | 237 s | 3 |
+| wrongmode | 220 s | 218 s | 236 s | 3 |
+| order | 109 s | 90 s | 137 s | 3, and 3 more (75 to 109 s) for the planted fault |
+| model | 84 s | 78 s | 92 s | 3, and 3 more (90 to 93 s) for the planted fault |
+| supply | 143 s | | | 1 |
 | powerdown | | | 2 s | 1 |
-| noise | 31 s | | | 1 |
-| logic (Icarus) | 23 s | | | 1, and 1 more (19 s) for the planted fault |
-| flow (OpenROAD, one thread) | 72 s | | | 1 |
-| core (drawn core alone) | 31 s | 27 s | 36 s | 3 (`signoff/qvco_core.toml`) |
-| squarer, divider, sampler | 8 to 11 s, 63 to 67 s and 52 to 57 s of wall time a corner | | | 3 each |
+| noise | 23 s | | | 1 |
+| logic (Icarus) | 19 s | | | 1, and 1 more (18 s) for the planted fault |
+| flow (OpenROAD, one thread) | 57 s | | | 1 |
+| core (drawn core alone) | 30 s | 25 s | 35 s | 3 (`signoff/qvco_core.toml`) |
+| squarer, divider, sampler | 7 to 8 s, 61 to 65 s and 49 to 53 s of wall time a corner | | | 3 each |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 
-All the benches and fault reruns together took 196 CPU minutes, and the
-whole `.ci/run` took 37.5 minutes on 8 cores (06:30 to 07:08). The aim of 30
-minutes for CI and 20 CPU minutes a bench run is missed, because the whole
-bench takes 22 and 26 CPU minutes at typical and fast_hot, as
+All the benches and fault reruns together took 179 CPU minutes, and the
+whole `.ci/run` took 34.6 minutes on 8 cores (07:23 to 07:58 UTC). The aim of
+30 minutes for CI and 20 CPU minutes a bench run is missed, because the whole
+bench takes 21 and 25 CPU minutes at typical and fast_hot, as
 `signoff/pending` records (`whole_cpu_time`). The total is within the 200
 CPU minutes of the aim.
 
