@@ -45,6 +45,10 @@ RUN_KICK_V = 0.3
 NODE_CAP = 1.55e-12
 FIRST_NS = 10e-9
 
+# Short runs cap the trapezoidal step at 50 ps, and their frequency carries
+# the rule's phase loss added back (measure.figures.trapezoid_frequency).
+SHORT_STEP = "50p"
+
 
 class BenchError(RuntimeError):
     pass
@@ -234,7 +238,7 @@ def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50
 # Short runs from a running tank
 # ----------------------------------------------------------------------------
 
-def short_run(run, code, vtune, label, vdd_tank=None, stress=False):
+def short_run(run, code, vtune, label, vdd_tank=None, stress=False, maxstep=SHORT_STEP):
     """A 20-cycle stretch after 25 cycles of a running start.
 
     Returns the frequency, Q's lag, the settled amplitude, the largest
@@ -245,20 +249,24 @@ def short_run(run, code, vtune, label, vdd_tank=None, stress=False):
     wrfile = f"{label}.txt"
     saved, extra = (stress_vectors(run), stress_control(run, SEARCH_STOP - 50e-9)) if stress \
         else ((), ())
-    text = run.simulate(label, body + "\n" + transient(SEARCH_STOP, NODES, wrfile, saved, extra),
-                        [wrfile])
+    text = run.simulate(label, body + "\n" + transient(SEARCH_STOP, NODES, wrfile, saved, extra,
+                                                         maxstep=maxstep), [wrfile])
     wave = run.waveform(wrfile, NODES, SEARCH_STOP)
     i_diff = wave["v(ip)"] - wave["v(in)"]
     edges = figures.crossings(wave.time, i_diff)
     last = SEARCH_FROM_CYCLE + SEARCH_CYCLES
     if len(edges) <= last:
         raise BenchError(f"{label}: only {len(edges)} cycles in the short run")
-    frequency = SEARCH_CYCLES / (edges[last] - edges[SEARCH_FROM_CYCLE])
-    settled = oscillation.settled(wave, (edges[SEARCH_FROM_CYCLE], edges[last]), 0.0)
+    window = (edges[SEARCH_FROM_CYCLE], edges[last])
+    settled = oscillation.settled(wave, window, 0.0)
+    frequency = settled.frequency
+    if not np.isfinite(frequency):
+        raise BenchError(f"{label}: no frequency in the short run's window")
     supply = run.vdd if vdd_tank is None else vdd_tank
     first = wave.window(0.0, FIRST_NS)
     excursion = max(float(np.max(np.abs(first[node] - supply))) for node in NODES)
-    log(f"{label}: code {code} vtune {vtune:.3f} V: {frequency / 1e6:.3f} MHz, "
+    log(f"{label}: code {code} vtune {vtune:.3f} V: {frequency / 1e6:.4f} MHz "
+        f"({settled.record_frequency / 1e6:.4f} MHz in the record, {maxstep} step), "
         f"Q lags {settled.lag_deg:.1f} deg, amplitude {settled.amplitude:.3f} V, "
         f"first 10 ns within {excursion:.3f} V of the supply")
     return {"frequency": frequency, "lag": settled.lag_deg, "amplitude": settled.amplitude,

@@ -74,13 +74,15 @@ def bench(run):
         count_error = count_error_normal = 255.0
     else:
         count_error = abs(test["count"] - expected)
-        count_error_normal = abs(test["count"] - normal.frequency * 0.4e-6)
+        # the count sees the simulated waveform, so it is held to the record's frequency
+        count_error_normal = abs(test["count"] - normal.record_frequency * 0.4e-6)
 
     figure("band_code", code)
     figure("vtune_v", vtune)
     figure("settle_us", min(normal.settle, NORMAL[1] - ENABLE) * 1e6)
     figure("lo_swing_v", normal.amplitude if i_leads else 0.0)
     figure("f_normal_mhz", normal.frequency / 1e6, 6)
+    figure("f_normal_record_mhz", normal.record_frequency / 1e6, 6)
     figure("f_window_mhz", test["cycles"] / test["window"] / 1e6, 6)
     figure("window_us", test["window"] * 1e6)
     figure("phase_error_deg", normal.lag_deg - 90.0 if i_leads else 180.0)

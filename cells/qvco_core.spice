@@ -115,10 +115,10 @@ xcmid mid vss  cap_cmim w=6u l=6u
 * ----------------------------------------------------------------------------
 * Centres the I-leading mode, which runs above f_LC. Sized against the
 * extracted layout, whose wiring adds about 130 fF a tank node.
-xctip ip vss cap_cmim w=20.69u l=20.69u
-xctin in vss cap_cmim w=20.69u l=20.69u
-xctqp qp vss cap_cmim w=20.69u l=20.69u
-xctqn qn vss cap_cmim w=20.69u l=20.69u
+xctip ip vss cap_cmim w=20.74u l=20.74u
+xctin in vss cap_cmim w=20.74u l=20.74u
+xctqp qp vss cap_cmim w=20.74u l=20.74u
+xctqn qn vss cap_cmim w=20.74u l=20.74u
 .ends qvco_core
 
 * ----------------------------------------------------------------------------

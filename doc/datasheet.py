@@ -22,13 +22,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import ENABLE  # noqa: E402
+from benches.tuning import GRID as TUNING_VTUNE, millivolts  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 CODES = range(8)
 SWEEP_VTUNE = np.round(np.arange(0.0, 1.2001, 0.05), 3)
-TUNING_STEPS = range(2, 11)
 MID_VTUNE = 0.6
+VTUNE_FLOOR = 0.2
+VTUNE_TOP = 1.0
+VDD_MAX = 1.32
+OXIDE_RATING_V = 1.65
 BAND_MHZ = (401.0, 406.0)
 NODES = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 
@@ -643,7 +647,7 @@ def plot_tuning(path, sweep, points):
         axis.scatter([MID_VTUNE] * len(CODES), [mids[other] for other in CODES],
                      facecolors="none", edgecolors="black", s=16, zorder=3,
                      label="extracted core, 0.6 V")
-        axis.scatter([step / 10 for step in TUNING_STEPS], curve, color="red", marker="s",
+        axis.scatter(TUNING_VTUNE, curve, color="red", marker="s",
                      s=10, zorder=4, label=f"extracted core, code {code}")
         axis.set_title(f"{corner}, code {code} chosen")
         axis.set_xlabel("vtune (V)")
@@ -836,7 +840,7 @@ class Inputs:
 
 
 def tuning_points(run):
-    """{corner: (chosen code, {code: MHz at 0.6 V}, [MHz at vtune 0.2 to 1.0 V])}."""
+    """{corner: (chosen code, {code: MHz at 0.6 V}, [MHz on the tuning grid])}."""
     points = {}
     for corner in CORNERS:
         path = run.bench_folder("tuning", corner) / "figures.txt"
@@ -845,7 +849,7 @@ def tuning_points(run):
         if code != int(code) or int(code) not in CODES:
             raise DatasheetError(f"{shown(path)}: band_code {code} is no band code")
         mids = {other: need(figures, f"f_code{other}_mid_mhz", path) for other in CODES}
-        curve = [need(figures, f"f_vtune_{step}_mhz", path) for step in TUNING_STEPS]
+        curve = [need(figures, f"f_vtune_{millivolts(vtune)}_mhz", path) for vtune in TUNING_VTUNE]
         points[corner] = (int(code), mids, curve)
     return points
 
@@ -891,6 +895,69 @@ def section_ports():
         "the ports listed below.",
         "",
         port_table(LOGIC_PORTS),
+    ])
+
+
+def tuning_limits(run):
+    """{corner: figures} of the tuning bench that the ratings and the loop rely on."""
+    names = ("stress_low_varactor_vox_v", "stress_max_v", "sign_kept_to_v", "kvco_min_mhz_v",
+             "kvco_max_mhz_v", "amplitude_low_v")
+    limits = {}
+    for corner in CORNERS:
+        path = run.bench_folder("tuning", corner) / "figures.txt"
+        figures = read_figures(path)
+        limits[corner] = {name: need(figures, name, path) for name in names}
+    return limits
+
+
+def section_ratings(inputs):
+    limits = tuning_limits(inputs.macro)
+    worst = max(CORNERS, key=lambda corner: limits[corner]["stress_low_varactor_vox_v"])
+    oxide = limits[worst]["stress_low_varactor_vox_v"]
+    swing = limits[worst]["amplitude_low_v"]
+    floor_reached = VTUNE_FLOOR - (OXIDE_RATING_V - oxide)
+    ceiling = min(CORNERS, key=lambda corner: limits[corner]["sign_kept_to_v"])
+    flattest = min(CORNERS, key=lambda corner: limits[corner]["kvco_min_mhz_v"])
+    label = inputs.macro.label
+    ratings = [
+        ["vdd (macro pin and centre taps)", "en high", "", f"{VDD_MAX:.2f} V",
+         f"The varactor's gate-to-well voltage at vtune {VTUNE_FLOOR} V reaches {number(oxide)} V "
+         f"at {worst} against the PDK's {OXIDE_RATING_V} V, and rises with the supply one for one"],
+        ["vdd (macro pin and centre taps)", "en low", "", f"{OXIDE_RATING_V} V",
+         "With no swing no thin-oxide device sees more than the supply"],
+        ["vtune", "en high", f"{VTUNE_FLOOR} V", "vdd",
+         f"The gate-to-well voltage is the swing ({number(swing, 3)} V at {worst}) plus vdd less "
+         f"vtune, so below about {number(floor_reached, 2)} V it passes the PDK's rating"],
+        ["vtune", "en low", "0 V", "vdd", "With no swing the varactor sees vdd less vtune"],
+        ["en, test_en, band[2:0]", "", "0 V", "vdd", "Thin-oxide gate inputs"],
+        ["ip, in, qp, qn", "", "", "", "Set by the core and never driven. They swing about vdd"],
+        ["div_out, order_out", "", "", "", "Outputs, never driven"],
+        ["Junction temperature", "", "-20 C", "85 C",
+         f"The characterised range. The PDK's {OXIDE_RATING_V} V gate rating holds up to 125 C"],
+    ]
+    return "\n".join([
+        heading("2.1 Absolute maximum ratings", "-"),
+        "The ratings below keep every thin-oxide device within the PDK's gate rating of "
+        f"{OXIDE_RATING_V} V (SG13G2 Process Specification, sections 2.1 and 2.2). With en high "
+        "the varactor is the most stressed device, so the supply and the lowest vtune have no "
+        f"margin beyond the operating range. The stress figures are the tuning bench's of {label} "
+        "at each corner's band code.",
+        "",
+        list_table(["Parameter", "Condition", "Min", "Max", "Reason"], ratings, [20, 10, 8, 8, 54]),
+        heading("2.2 Tuning input and the loop", "-"),
+        f"A loop around the macro must hold vtune between {VTUNE_FLOOR} and {VTUNE_TOP} V while en "
+        f"is high. Its charge pump must not drive vtune below {VTUNE_FLOOR} V, and its loop filter "
+        f"must be charged to at least {VTUNE_FLOOR} V before en rises, because a discharged filter "
+        "at 0 V would leave the varactor above its rating at the fast corner until the loop "
+        "recovers. The tuning gain keeps its sign from "
+        f"{VTUNE_FLOOR} V up to {number(limits[ceiling]['sign_kept_to_v'], 3)} V at every corner "
+        f"({ceiling} is the lowest, on a 25 mV grid), so a charge pump whose output can pass "
+        f"{VTUNE_TOP} V must stay below that voltage, or the loop meets a reversed gain and "
+        "stays there. Inside the operating range the local gain lies between "
+        f"{number(limits[flattest]['kvco_min_mhz_v'], 3)} MHz/V ({flattest}) and "
+        f"{number(max(limits[c]['kvco_max_mhz_v'] for c in CORNERS), 3)} MHz/V, from points "
+        "50 mV apart and 25 mV apart above 0.9 V.",
+        "",
     ])
 
 
@@ -941,7 +1008,7 @@ def section_tuning(inputs, points, out):
     for corner in CORNERS:
         code, mids, curve = points[corner]
         model = inputs.sweep[corner]
-        along = np.interp([step / 10 for step in TUNING_STEPS], SWEEP_VTUNE, model[code])
+        along = np.interp(TUNING_VTUNE, SWEEP_VTUNE, model[code])
         middle = [np.interp(MID_VTUNE, SWEEP_VTUNE, model[other]) for other in CODES]
         lines.append([corner, str(code), largest(along, np.array(curve)),
                       largest(middle, np.array([mids[other] for other in CODES]))])
@@ -961,7 +1028,7 @@ def section_tuning(inputs, points, out):
         "The curves are the real-number SystemVerilog model (``model/akavco_model.sv``) swept over "
         "every band code and vtune 0 to 1.2 V at each corner. The points are the extracted core, "
         "simulated by the tuning bench: every code at vtune 0.6 V (circles) and the code that the "
-        "bench chose at vtune 0.2 to 1.0 V (squares). The grey band is 401 to 406 MHz.",
+        "bench chose at vtune 0.2 to 1.1 V, 50 mV apart and 25 mV apart above 0.9 V (squares). The grey band is 401 to 406 MHz.",
         "",
         figure_block("datasheet_tuning.png",
                      f"Frequency against vtune. Curves from the model, {shown(inputs.sweep_path)} "
@@ -1263,6 +1330,7 @@ def build(args):
             "",
             section_description(inputs, points),
             section_ports(),
+            section_ratings(inputs),
             section_characteristics(inputs, *results),
             heading("4. Typical performance curves", "="),
             section_tuning(inputs, points, stage),

@@ -31,6 +31,32 @@ def frequency(time, value, level=None, minimum_cycles=5):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def trapezoid_frequency(time, value, level=0.0, minimum_cycles=5, iterations=4):
+    """Frequency of the resonance behind a record made by the trapezoidal rule.
+
+    One trapezoidal step h turns a resonance at w by 2 atan(w h / 2), not
+    w h, so the record runs slow by about (w h)^2 / 12. The record's own time
+    points are the solver's steps, and the lost phase is added back over the
+    whole cycles between the first and last rising crossing.
+    """
+    edges = crossings(time, value, level)
+    if len(edges) < minimum_cycles + 1:
+        raise WaveformError(f"only {len(edges)} rising crossings, need {minimum_cycles + 1}")
+    first, last = edges[0], edges[-1]
+    span = last - first
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise WaveformError("time does not increase")
+    share = (np.clip(time[1:], first, last) - np.clip(time[:-1], first, last)) / step
+
+    turned = 2 * math.pi * (len(edges) - 1)
+    omega = turned / span
+    for _ in range(iterations):
+        lost = np.sum(share * (omega * step - 2 * np.arctan(0.5 * omega * step)))
+        omega = (turned + lost) / span
+    return omega / (2 * math.pi)
+
+
 def count_rising(time, value, level, start, stop):
     edges = crossings(time, value, level)
     return int(np.count_nonzero((edges > start) & (edges <= stop)))

@@ -20,6 +20,7 @@ class Oscillation:
     settles: dict
     lag_deg: float
     frequency: float
+    record_frequency: float
 
     @property
     def amplitude(self):
@@ -39,7 +40,10 @@ def settled(wave, final, start, nodes=NODES):
 
     final is the (start, stop) window taken as settled; settling counts from
     start. A node that never oscillates has an infinite settling time, and a
-    record with no usable cycles gives a NaN lag and frequency.
+    record with no usable cycles gives a NaN lag and frequency. frequency is
+    the circuit's, with the trapezoidal rule's phase loss added back;
+    record_frequency is the simulated waveform's own, which a counter in the
+    same run sees.
     """
     ip, in_, qp, qn = nodes
     end = wave.window(*final)
@@ -55,7 +59,8 @@ def settled(wave, final, start, nodes=NODES):
     q_diff = end[qp] - end[qn]
     try:
         lag = figures.phase_lag_deg(end.time, i_diff, q_diff)
-        frequency = figures.frequency(end.time, i_diff)
+        frequency = figures.trapezoid_frequency(end.time, i_diff)
+        record = figures.frequency(end.time, i_diff)
     except WaveformError:
-        lag, frequency = math.nan, math.nan
-    return Oscillation(amplitudes, settles, lag, frequency)
+        lag, frequency, record = math.nan, math.nan, math.nan
+    return Oscillation(amplitudes, settles, lag, frequency, record)

@@ -177,3 +177,49 @@ def test_flat_line_has_no_frequency():
     time = np.arange(0.0, 100e-9, STEP)
     with pytest.raises(WaveformError):
         figures.frequency(time, np.full_like(time, 1.2))
+
+
+# ----------------------------------------------------------------------------
+# Frequency behind a trapezoidal record
+# ----------------------------------------------------------------------------
+
+def trapezoidal_resonance(freq, steps):
+    """Sine at freq as the trapezoidal rule integrates it over the given steps."""
+    omega = 2 * math.pi * freq
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    turn = (1 + 0.5j * omega * steps) / (1 - 0.5j * omega * steps)
+    state = np.concatenate([[1.0 + 0j], np.cumprod(turn)])
+    return time, state.imag
+
+
+def test_trapezoid_frequency_with_even_steps():
+    step = 50e-12
+    time, value = trapezoidal_resonance(FREQ, np.full(4000, step))
+    numerical = math.atan(math.pi * FREQ * step) / (math.pi * step)
+    assert figures.frequency(time, value) == pytest.approx(numerical, rel=1e-6)
+    assert figures.trapezoid_frequency(time, value) == pytest.approx(FREQ, rel=1e-6)
+
+
+def test_trapezoid_frequency_with_uneven_steps():
+    steps = np.random.default_rng(7).uniform(15e-12, 80e-12, 4000)
+    time, value = trapezoidal_resonance(FREQ, steps)
+    # the record runs about 0.1% slow, and the correction takes all of it back
+    assert figures.frequency(time, value) < FREQ * (1 - 5e-4)
+    assert figures.trapezoid_frequency(time, value) == pytest.approx(FREQ, rel=1e-6)
+
+
+def test_trapezoid_frequency_tells_apart_half_and_double():
+    steps = np.full(8000, 40e-12)
+    for freq in (FREQ / 2, 2 * FREQ):
+        time, value = trapezoidal_resonance(freq, steps)
+        assert figures.trapezoid_frequency(time, value) == pytest.approx(freq, rel=1e-6)
+
+
+def test_trapezoid_frequency_rejects_flat_and_unordered_records():
+    time = np.arange(0.0, 100e-9, STEP)
+    with pytest.raises(WaveformError):
+        figures.trapezoid_frequency(time, np.full_like(time, 1.2))
+    time, value = trapezoidal_resonance(FREQ, np.full(4000, 50e-12))
+    time[100] = time[99]
+    with pytest.raises(WaveformError):
+        figures.trapezoid_frequency(time, value)

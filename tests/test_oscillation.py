@@ -21,7 +21,9 @@ def tanks(lag_deg=90.0, amplitude=0.5, tau=100e-9, freq=FREQ, dead=()):
     """Four growing tank nodes, ip and in opposite, Q lagging I by lag_deg."""
     time = np.arange(0.0, FINAL[1], STEP)
     grow = np.where(time > START, 1.0 - np.exp(-(time - START) / tau), 0.0)
-    phase = 2 * math.pi * freq * time
+    # the phase a trapezoidal solver gives a resonance at freq, 2 atan(w h / 2) a step
+    turn = 2 * math.atan(math.pi * freq * STEP)
+    phase = turn * np.arange(len(time))
     i = amplitude * grow * np.sin(phase)
     q = amplitude * grow * np.sin(phase - math.radians(lag_deg))
     columns = {"v(ip)": CENTRE + i, "v(in)": CENTRE - i,
@@ -35,6 +37,8 @@ def test_known_quadrature():
     result = oscillation.settled(tanks(), FINAL, START)
     assert result.amplitude == pytest.approx(0.5, rel=2e-3)
     assert result.frequency == pytest.approx(FREQ, rel=1e-5)
+    slow = (2 * math.pi * FREQ * STEP) ** 2 / 12
+    assert result.record_frequency == pytest.approx(FREQ * (1 - slow), rel=1e-5)
     assert result.lag_deg == pytest.approx(90.0, abs=0.1)
     assert result.i_leads
     assert result.settle == pytest.approx(100e-9 * math.log(10), abs=3e-9)
