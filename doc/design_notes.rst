@@ -551,6 +551,84 @@ The logic and flow benches printed ``logic.failures`` and
 each figure it reads, so neither row found a value. Both benches now print
 the bare names (``failures``, ``route_violations``).
 
+3.26 Every frequency 0.12% low
+------------------------------
+
+The trapezoidal rule turns a resonance at w by 2 atan(w h / 2) in a step h,
+not w h, so a record runs slow by about (w h)^2 / 12. The short runs capped
+the step at 50 ps, and every judged frequency read about 0.12% low. At
+slow_cold, code 2 and vtune 0.2 V the extracted core read 397.386, 397.766
+and 397.872 MHz at 50, 25 and 10 ps (``build/dev/stepcheck``, a copy of the
+short run with the cap varied). ``measure.figures.trapezoid_frequency`` now
+adds the lost phase back from the record's own time points, which are the
+solver's accepted steps, over the whole cycles of the window. The same three
+runs then read 397.903, 397.895 and 397.893 MHz. A second set at the
+re-centred trim (``build/dev/stepcheck2``, code 2) read 397.512, 397.494 and
+397.488 MHz at 80, 40 and 10 ps at vtune 0.2 V, and 415.663, 415.640 and
+415.632 MHz at 1.0 V, so an 80 ps cap stays within 0.008% of a 10 ps one.
+The tuning bench caps its short runs at 80 ps, 35% cheaper than 50 ps, and
+repeats the point at vtune 1.0 V at 40 ps. Row ``step_error`` holds that
+difference at 0.02% or less. Every short run, the band search, the supply
+trim and the model bench's core frequency use the corrected frequency.
+
+The correction does not apply to a count. The whole bench compares the
+test-mode count with the normal-mode frequency of the simulated record
+(``record_frequency``), because the logic counts the simulated waveform, and
+both runs share one step cap.
+
+The short runs also carry a small settling error. Their running kick leaves
+the swing about 25% low, and it is still growing by 0.3% at 100 ns. At
+slow_cold, code 2 and vtune 0.2 V a 330 ns run (``build/dev/settle_sc``) read
+397.497 MHz over cycles 25 to 45, the window of every short run, and
+397.469 MHz over cycles 110 to 130, so the short runs read about 0.007% high.
+A kick sized from the node capacitance is left to the second core, whose node
+capacitance changes.
+
+3.27 Band code flipped by the exact frequency
+---------------------------------------------
+
+With every frequency 0.5 MHz higher, the tuning bench's rule (the code whose
+worse end margin is largest) chose code 3 at slow_cold: 394.54 to 412.28 MHz,
+which meets ``tuning_low`` and misses the binding ``tuning_high`` by 2.7 MHz,
+against code 2's miss of ``tuning_low`` by 2.9 MHz (``build/dev/tuning_slow_cold``).
+The trim had been centred against the frequencies that read low (section
+3.19). A trim of 20.79 um lowered every frequency by about 0.85 MHz and left
+``tuning_high`` only 0.18 MHz (``build/dev/ends_sc``). The trim is now 20.74 um
+square: code 2 reads 397.50 to 415.64 MHz at slow_cold and code 3 394.15 to
+411.83 MHz (``build/dev/ends_sc2``), so the rule picks code 2 by 0.67 MHz and
+``tuning_high`` keeps 0.64 MHz.
+
+3.28 Tuning gain from 0.1 V secants
+-----------------------------------
+
+The gain rows took 0.1 V secants, which missed the top of the curve. At
+slow_cold the curve flattens to 3.7 MHz/V at vtune 1.0 V and folds between
+1.025 and 1.05 V, and at typical it folds between 1.025 and 1.05 V as well
+(``build/dev/tuning_typical``, before the trim). The tuning bench now runs
+points 50 mV apart from 0.2 to 0.9 V and 25 mV apart from 0.9 to 1.05 V, and
+takes every gain from adjacent points. ``tuning_gain`` judges the largest
+local slope and ``kvco_min`` the smallest, both inside 0.2 to 1.0 V. Row
+``tuning_fold`` holds the highest vtune up to which every slope from 0.2 V is
+positive at 1.025 V or more. The fold follows vdd less the swing plus the
+varactor's inversion threshold, so it cannot be raised without a smaller
+swing, which the start-up row and the range do not allow (section 3.12). At
+the slow and hot crossing it comes below 1.0 V (section 4.2).
+
+The code search climbs from code 4 toward the code whose worse end margin is
+largest, because both ends fall with the code. It ran 2 to 4 codes in place
+of all 8.
+
+3.29 No floor on vtune
+----------------------
+
+The varactor's gate-to-well voltage is the swing plus vdd less vtune. At
+fast_hot with code 7 it is 1.626 V at vtune 0.2 V and passes the PDK's 1.65 V
+below about 0.18 V, and nothing stopped a loop from driving vtune there, or
+from enabling the macro with a discharged loop filter at 0 V. The datasheet
+now gives absolute maximum ratings with a vtune floor of 0.2 V while ``en`` is
+high, and states what the loop's charge pump and filter must guarantee.
+``oxide_rating`` is judged at that floor at every corner.
+
 4. Corners, mismatch and crossings
 ==================================
 

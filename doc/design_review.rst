@@ -263,3 +263,58 @@ benches. The findings and what the design now carries are listed below.
        ``[spice] include`` through ``$PDK_ROOT``, and a command bench stops with
        a message when ``PDK_ROOT`` is unset.
      - Every bench.
+
+6. Review of the drawn design
+=============================
+
+The drawn design, with the core extracted and the model, test logic and flow
+in place, was read by one reviewer who had no part in it, using short runs of
+the project's benches on the extracted core at single corners. The findings on
+the tuning figures and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The tuning gain changes sign inside the range. At the slow and hot
+       crossing with code 2 the core gives 413.92, 414.21, 414.27, 414.24 and
+       413.99 MHz at vtune 0.90, 0.95, 0.975, 1.00 and 1.04 V, and at
+       slow_cold the curve folds above 1.04 V. ``kvco_min`` took 0.1 V secants
+       and saw none of it.
+     - Serious
+     - Every gain comes from local slopes, 50 mV apart over the range and
+       25 mV apart from 0.9 to 1.05 V. The fold stays above 1.0 V at every
+       locked corner, and the datasheet gives the highest vtune at which the
+       gain keeps its sign. At the slow and hot crossing the fold is listed
+       with its figure and cause (design notes, sections 3.28 and 4.2).
+     - ``tuning`` rows ``tuning_gain``, ``kvco_min`` and ``tuning_fold`` at
+       every corner; ``make crossings``.
+   * - G2
+     - The varactor's gate-to-well voltage passes the PDK's 1.65 V below vtune
+       of about 0.18 V at fast_hot (1.626, 1.730 and 1.833 V at 0.2, 0.1 and
+       0 V with code 7), and the datasheet set no floor on vtune.
+     - Moderate
+     - The datasheet's absolute maximum ratings set a vtune floor of 0.2 V
+       while ``en`` is high, and state that the loop's charge pump and filter
+       must hold vtune at or above it, also when ``en`` rises.
+     - ``oxide_rating`` judged at vtune 0.2 V at every corner; the
+       datasheet's ratings table, built from the tuning bench's figures.
+   * - G3
+     - Every frequency read about 0.12% low, because the trapezoidal rule's
+       phase error at a 50 ps step cap is about (w h)^2 / 12. At slow_cold,
+       code 2 and vtune 0.2 V: 397.39 MHz at 50 ps, 397.81 at 20 ps and 397.87
+       at 10 ps.
+     - Moderate
+     - The measured frequency adds the rule's phase loss back from the
+       record's own steps (design notes, section 3.26). The tuning rows, the
+       model, the crossings and the pending list were rerun or corrected, and
+       the trim was re-centred against the exact figures (section 3.27).
+     - ``tests/test_figures.py`` on trapezoidal records of known frequency;
+       row ``step_error`` (one point again at half the step cap, at most
+       0.02%) at every corner.
