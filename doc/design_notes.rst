@@ -753,10 +753,11 @@ search bound never moved (the flip-flop captured at every offset tried), so
 no window is given there; the row is set at slow_cold and the capture check
 passed at fast_cold.
 
-The core's ``tuning`` and ``startup`` benches ran on the extracted core at
-the same four corners (``signoff sim benches/crossings.toml tuning startup
---corner NAME``, folders ``build/crossings/NAME``), as listed below. Each
-tuning run chose its own band code.
+The core's ``tuning`` bench ran again on the extracted core at the four
+corners after the exact frequency and the 20.74 um trim (sections 3.26 to
+3.28), with its local slopes (``signoff sim benches/crossings.toml tuning
+--corner NAME``, folders ``build/crossings/NAME``). Each run chose its own
+band code. Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -767,51 +768,61 @@ tuning run chose its own band code.
      - f at 1.0 V (MHz)
      - Steepest (MHz/V)
      - Smallest (MHz/V)
+     - Gain keeps its sign to (V)
      - Largest stress (V)
-     - Start-up swing (V)
    * - slow_hot
      - 2
-     - 394.9
-     - 414.2
-     - 39.8
-     - 3.2
-     - 1.278
-     - 0.420
+     - 395.03
+     - 414.38
+     - 40.0
+     - -1.07
+     - 0.975
+     - 1.277
    * - fast_cold
      - 7
-     - 391.7
-     - 418.7
-     - 41.5
-     - 18.1
-     - 1.650
-     - 0.558
+     - 391.86
+     - 418.95
+     - 41.7
+     - 15.4
+     - 1.05 (top of the sweep)
+     - 1.649
    * - slow_bcs
      - 7
-     - 398.5
-     - 421.7
-     - 38.8
-     - 11.7
-     - 1.504
-     - 0.535
+     - 398.67
+     - 421.94
+     - 39.1
+     - 8.6
+     - 1.05 (top of the sweep)
+     - 1.503
    * - fast_wcs
      - 1
-     - 392.7
-     - 416.9
-     - 43.2
-     - 8.3
+     - 392.83
+     - 417.08
+     - 43.6
+     - 4.1
+     - 1.000
      - 1.445
-     - 0.468
 
-Start-up, order, gain, the smallest slope and the start state hold at every
-crossing. Three cases are listed rather than mended. At slow_hot the range is
-19.3 MHz and the bench's code meets 395 MHz and misses 415 MHz by 0.8 MHz,
-the same shortfall as ``tuning_low`` at slow_cold on the other end. At
-slow_bcs even the top code 7 meets 415 MHz and misses 395 MHz by 3.5 MHz,
-because slow devices with low-side passives run the bank out of capacitance. At fast_cold
-the varactor's gate-to-well voltage reaches the PDK's 1.65 V rating with no
-margin, because the cold fast devices give the largest swing (0.551 V at
-vtune 0.2 V), and the 1.5 V derating is missed there and at slow_bcs (1.504 V)
-as at fast_hot.
+The ``startup`` bench ran at the same corners before these changes, on the
+20.69 um trim, and was not run again, because it judges no frequency. It
+started with I leading at every crossing, with a settled swing of 0.420,
+0.558, 0.535 and 0.468 V at slow_hot, fast_cold, slow_bcs and fast_wcs.
+
+The gain, the start state and the PDK's oxide rating hold at every crossing.
+Five cases are listed rather than mended. At slow_hot the range is 19.3 MHz,
+and the bench's code misses both ends, 395 MHz by 0.03 MHz and 415 MHz by
+0.62 MHz, which the biased measurement had hidden (394.9 MHz read as a
+pass). At slow_hot the curve also folds inside the range: it peaks at
+414.41 MHz at vtune 0.975 V and falls by 1.07 MHz/V up to 1.0 V, because the
+hot slow varactor inverts at a lower gate-to-well voltage and the 1.08 V
+supply leaves the least room above the swing (section 3.28). At fast_wcs the
+fold sits between 1.0 and 1.025 V (-0.17 MHz/V), just past the operating range.
+At slow_bcs even the top code 7 meets 415 MHz and misses 395 MHz by 3.7 MHz,
+because slow devices with low-side passives run the bank out of capacitance.
+At fast_cold the varactor's gate-to-well voltage reaches 1.649 V at vtune
+0.2 V, 1 mV inside the PDK's 1.65 V rating, because the cold fast devices
+give the largest swing, and the 1.5 V derating is missed there and at
+slow_bcs (1.503 V) as at fast_hot.
 
 4.3 Rows on the extracted core
 ------------------------------
@@ -954,8 +965,9 @@ rate is the small-signal one of the I-leading mode, from the AC runs with I
 and with Q driven, and the final amplitude is the core's own in the same
 bench. No parameter is taken from a measured frequency.
 
-The parameters of each corner are listed below, from ``make model`` (folders
-``build/model/spec/model/CORNER``). Capacitances are a node's.
+The parameters of each corner are listed below, from ``make model`` of the
+core with the 20.74 um trim (folders ``build/model/spec/model/CORNER``).
+Capacitances are a node's.
 
 .. list-table::
    :header-rows: 1
@@ -969,21 +981,21 @@ The parameters of each corner are listed below, from ``make model`` (folders
      - 4
      - 7
    * - Node at the operating point (pF)
-     - 1.563
-     - 1.612
-     - 1.578
+     - 1.566
+     - 1.616
+     - 1.581
    * - Model tank, large signal (pF)
-     - 1.607
-     - 1.635
-     - 1.608
-   * - Driven core with Q held (pF)
-     - 1.603
-     - 1.627
      - 1.610
+     - 1.639
+     - 1.611
+   * - Driven core with Q held (pF)
+     - 1.606
+     - 1.631
+     - 1.613
    * - Loaded Q
-     - 21.05
-     - 21.44
-     - 21.23
+     - 21.09
+     - 21.49
+     - 21.26
    * - Coupling, small signal (uS)
      - 521
      - 442
@@ -997,19 +1009,23 @@ The parameters of each corner are listed below, from ``make model`` (folders
      - 29.3
      - 29.1
    * - Coupling ratio m
-     - 0.868
+     - 0.869
      - 0.760
-     - 1.044
+     - 1.045
    * - Growth rate (1/us)
      - 235
      - 196
-     - 258
+     - 257
 
 5.2 Agreement
 -------------
 
 The model against the extracted core at vtune 0.6 V is given below, from the
-same runs. The start-up time and amplitude are printed beside the core's and
+same runs. The core's frequency carries the trapezoidal rule's phase loss
+added back (section 3.26), and it rose by about 0.13% with that correction,
+so the model, which takes no parameter from a measured frequency, now reads
+0.05 to 0.25% below the core where it read -0.12 to +0.09% beside the biased
+figure. The start-up time and amplitude are printed beside the core's and
 gate nothing. The amplitude is the core's own, taken as a parameter.
 
 .. list-table::
@@ -1020,21 +1036,21 @@ gate nothing. The amplitude is the core's own, taken as a parameter.
      - slow_cold
      - fast_hot
    * - Core frequency (MHz)
-     - 404.94
-     - 400.87
-     - 406.02
+     - 405.10
+     - 400.99
+     - 406.22
    * - Model frequency (MHz)
-     - 404.93
-     - 400.41
-     - 406.39
+     - 404.54
+     - 399.99
+     - 406.03
    * - Error (%)
-     - -0.003
-     - -0.116
-     - +0.090
+     - -0.138
+     - -0.248
+     - -0.046
    * - Core start-up (us)
-     - 0.046
-     - 0.062
-     - 0.036
+     - 0.047
+     - 0.061
+     - 0.037
    * - Model start-up (us)
      - 0.055
      - 0.065
@@ -1046,10 +1062,8 @@ gate nothing. The amplitude is the core's own, taken as a parameter.
 
 The model starts up 5 to 40% slower than the core. Its envelope grows at the
 small-signal rate from the I-leading mode's share of the 10 uV kick, while the
-core's enable edge adds a larger kick of its own. The model's band sweep
-agrees with the band-step table of section 4.1 within 0.8 MHz at every code
-(for example 427.2 against 426.8 MHz at code 0 and 397.4 against 397.5 MHz at
-code 7 at typical). The ``band_steps`` row holds the smallest step between
+core's enable edge adds a larger kick of its own. The datasheet compares the
+model's band sweep with the tuning bench's every code at vtune 0.6 V. The ``band_steps`` row holds the smallest step between
 adjacent codes of the small-signal tank at 1 MHz or more (3.07 MHz at
 typical).
 
