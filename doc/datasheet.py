@@ -901,7 +901,7 @@ def section_ports():
 def tuning_limits(run):
     """{corner: figures} of the tuning bench that the ratings and the loop rely on."""
     names = ("stress_low_varactor_vox_v", "stress_max_v", "sign_kept_to_v", "kvco_min_mhz_v",
-             "kvco_max_mhz_v", "amplitude_low_v")
+             "kvco_max_mhz_v")
     limits = {}
     for corner in CORNERS:
         path = run.bench_folder("tuning", corner) / "figures.txt"
@@ -914,25 +914,26 @@ def section_ratings(inputs):
     limits = tuning_limits(inputs.macro)
     worst = max(CORNERS, key=lambda corner: limits[corner]["stress_low_varactor_vox_v"])
     oxide = limits[worst]["stress_low_varactor_vox_v"]
-    swing = limits[worst]["amplitude_low_v"]
     floor_reached = VTUNE_FLOOR - (OXIDE_RATING_V - oxide)
-    ceiling = min(CORNERS, key=lambda corner: limits[corner]["sign_kept_to_v"])
+    ceiling = min(limits[corner]["sign_kept_to_v"] for corner in CORNERS)
+    lowest = [corner for corner in CORNERS if limits[corner]["sign_kept_to_v"] == ceiling]
     flattest = min(CORNERS, key=lambda corner: limits[corner]["kvco_min_mhz_v"])
     label = inputs.macro.label
     ratings = [
-        ["vdd (macro pin and centre taps)", "en high", "", f"{VDD_MAX:.2f} V",
+        ["vdd (macro pin and centre taps)", "en high", "none", f"{VDD_MAX:.2f} V",
          f"The varactor's gate-to-well voltage at vtune {VTUNE_FLOOR} V reaches {number(oxide)} V "
          f"at {worst} against the PDK's {OXIDE_RATING_V} V, and rises with the supply one for one"],
-        ["vdd (macro pin and centre taps)", "en low", "", f"{OXIDE_RATING_V} V",
+        ["vdd (macro pin and centre taps)", "en low", "none", f"{OXIDE_RATING_V} V",
          "With no swing no thin-oxide device sees more than the supply"],
         ["vtune", "en high", f"{VTUNE_FLOOR} V", "vdd",
-         f"The gate-to-well voltage is the swing ({number(swing, 3)} V at {worst}) plus vdd less "
-         f"vtune, so below about {number(floor_reached, 2)} V it passes the PDK's rating"],
+         f"The gate-to-well voltage rises one for one as vtune falls, so at {worst} it passes the "
+         f"PDK's rating below about {floor_reached:.2f} V"],
         ["vtune", "en low", "0 V", "vdd", "With no swing the varactor sees vdd less vtune"],
-        ["en, test_en, band[2:0]", "", "0 V", "vdd", "Thin-oxide gate inputs"],
-        ["ip, in, qp, qn", "", "", "", "Set by the core and never driven. They swing about vdd"],
-        ["div_out, order_out", "", "", "", "Outputs, never driven"],
-        ["Junction temperature", "", "-20 C", "85 C",
+        ["en, test_en, band[2:0]", "any", "0 V", "vdd", "Thin-oxide gate inputs"],
+        ["ip, in, qp, qn", "any", "not driven", "not driven",
+         "Set by the core about vdd, never driven from outside"],
+        ["div_out, order_out", "any", "not driven", "not driven", "Outputs"],
+        ["Junction temperature", "operating", "-20 C", "85 C",
          f"The characterised range. The PDK's {OXIDE_RATING_V} V gate rating holds up to 125 C"],
     ]
     return "\n".join([
@@ -950,12 +951,12 @@ def section_ratings(inputs):
         f"must be charged to at least {VTUNE_FLOOR} V before en rises, because a discharged filter "
         "at 0 V would leave the varactor above its rating at the fast corner until the loop "
         "recovers. The tuning gain keeps its sign from "
-        f"{VTUNE_FLOOR} V up to {number(limits[ceiling]['sign_kept_to_v'], 3)} V at every corner "
-        f"({ceiling} is the lowest, on a 25 mV grid), so a charge pump whose output can pass "
+        f"{VTUNE_FLOOR} V up to {ceiling:.3f} V at every corner (lowest at "
+        f"{' and '.join(lowest)}, on a 25 mV grid), so a charge pump whose output can pass "
         f"{VTUNE_TOP} V must stay below that voltage, or the loop meets a reversed gain and "
         "stays there. Inside the operating range the local gain lies between "
-        f"{number(limits[flattest]['kvco_min_mhz_v'], 3)} MHz/V ({flattest}) and "
-        f"{number(max(limits[c]['kvco_max_mhz_v'] for c in CORNERS), 3)} MHz/V, from points "
+        f"{limits[flattest]['kvco_min_mhz_v']:.1f} MHz/V ({flattest}) and "
+        f"{max(limits[c]['kvco_max_mhz_v'] for c in CORNERS):.1f} MHz/V, from points "
         "50 mV apart and 25 mV apart above 0.9 V.",
         "",
     ])

@@ -6,6 +6,7 @@ import importlib.util
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -112,3 +113,41 @@ def test_garbled_figure_fails(tmp_path):
     path.write_text("band_code = 4\nf_mid_mhz = nan\n")
     with pytest.raises(datasheet.DatasheetError, match="not a figure"):
         datasheet.read_figures(path)
+
+
+# ----------------------------------------------------------------------------
+# Ratings and the loop
+# ----------------------------------------------------------------------------
+
+def ratings(run):
+    return datasheet.section_ratings(SimpleNamespace(macro=run))
+
+
+def test_ratings_take_the_worst_oxide_and_lowest_fold(run):
+    text = ratings(run)
+    assert "reaches 1.626 V at fast_hot" in text
+    assert "below about 0.18 V" in text
+    assert "up to 1.025 V at every corner (lowest at typical," in text
+    assert "3.7 MHz/V (slow_cold) and 43.0 MHz/V" in text
+
+
+def test_ratings_pick_the_worst_in_either_order(run, tmp_path):
+    shutil.copytree(CASES / "datasheet_run", tmp_path / "run")
+    tuning = tmp_path / "run/spec/tuning"
+    typical, fast = (tuning / corner / "figures.txt" for corner in ("typical", "fast_hot"))
+    first, second = typical.read_text(), fast.read_text()
+    typical.write_text(second)
+    fast.write_text(first)
+    swapped = datasheet.open_run(tmp_path / "run", CASES / "datasheet.toml")
+    text = ratings(swapped)
+    assert "reaches 1.626 V at typical" in text
+    assert "up to 1.025 V at every corner (lowest at fast_hot," in text
+
+
+def test_ratings_without_a_tuning_figure_fail(run, tmp_path):
+    shutil.copytree(CASES / "datasheet_run", tmp_path / "run")
+    path = tmp_path / "run/spec/tuning/slow_cold/figures.txt"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("sign_kept_to_v")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="sign_kept_to_v"):
+        ratings(datasheet.open_run(tmp_path / "run", CASES / "datasheet.toml"))
