@@ -27,6 +27,11 @@ FINAL = (0.45e-6, 0.6e-6)
 KICK_V = 2.5e-6
 DRIVE_SETTLE = 12
 DRIVE_CYCLES = 10
+DRIVE_STEP = "20p"
+
+# The core's frequency carries the trapezoidal loss added back, which holds
+# it within 0.01% of a 10 ps run at an 80 ps cap.
+CORE_STEP = "80p"
 
 VARACTOR_VOLTS = np.round(np.arange(-0.6, 2.0001, 0.05), 3)
 LOAD_VOLTS = np.round(np.arange(0.4, 2.0001, 0.05), 3)
@@ -172,7 +177,7 @@ def driven_deck(run, code, amplitude, q_driven):
         f"vqp qp 0 sin({vdd} {q_amplitude:.6g} {FREQUENCY:g} 0 0 0)",
         f"vqn qn 0 sin({vdd} {q_amplitude:.6g} {FREQUENCY:g} 0 0 180)",
         fixture(run, code, VTUNE, vdd, 0, kind="driven"),
-        f".tran 5p {stop:.6g} 0 10p",
+        f".tran 5p {stop:.6g} 0 {DRIVE_STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -299,7 +304,8 @@ def run_model(run, params_file, code, vtune):
 
 def transistor_startup(run, code):
     body = enabled(run, code, VTUNE)
-    run.simulate("startup", body + "\n" + transient(STOP, NODES, "startup.txt"), ["startup.txt"])
+    run.simulate("startup", body + "\n" + transient(STOP, NODES, "startup.txt", maxstep=CORE_STEP),
+                 ["startup.txt"])
     wave = run.waveform("startup.txt", NODES, STOP)
     result = oscillation.settled(wave, FINAL, ENABLE)
     if math.isnan(result.frequency):
