@@ -238,19 +238,20 @@ def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50
 # Short runs from a running tank
 # ----------------------------------------------------------------------------
 
-def short_run(run, code, vtune, label, vdd_tank=None, stress=False, maxstep=SHORT_STEP):
+def short_run(run, code, vtune, label, vdd_tank=None, stress=False, maxstep=SHORT_STEP,
+              kind=None):
     """A 20-cycle stretch after 25 cycles of a running start.
 
     Returns the frequency, Q's lag, the settled amplitude, the largest
     excursion from the supply in the first 10 ns over that amplitude, and the
     stress figures when asked for.
     """
-    body = fixture(run, code, vtune, run.vdd, 0, vdd_tank=vdd_tank, running=True)
+    body = fixture(run, code, vtune, run.vdd, 0, vdd_tank=vdd_tank, running=True, kind=kind)
     wrfile = f"{label}.txt"
     saved, extra = (stress_vectors(run), stress_control(run, SEARCH_STOP - 50e-9)) if stress \
         else ((), ())
     text = run.simulate(label, body + "\n" + transient(SEARCH_STOP, NODES, wrfile, saved, extra,
-                                                         maxstep=maxstep), [wrfile])
+                                                         maxstep=maxstep), [wrfile], kind=kind)
     wave = run.waveform(wrfile, NODES, SEARCH_STOP)
     i_diff = wave["v(ip)"] - wave["v(in)"]
     edges = figures.crossings(wave.time, i_diff)
@@ -273,17 +274,21 @@ def short_run(run, code, vtune, label, vdd_tank=None, stress=False, maxstep=SHOR
             "excursion_ratio": excursion / settled.amplitude, "text": text}
 
 
-def short_frequency(run, code, vtune, label, vdd_tank=None):
-    return short_run(run, code, vtune, label, vdd_tank)["frequency"]
+def short_frequency(run, code, vtune, label, vdd_tank=None, kind=None):
+    return short_run(run, code, vtune, label, vdd_tank, kind=kind)["frequency"]
 
 
-def nearest_band(run, vtune=0.6, target=TARGET_HZ):
-    """The code whose frequency at vtune lies nearest target; frequency falls with code."""
+def nearest_band(run, vtune=0.6, target=TARGET_HZ, kind=None):
+    """The code whose frequency at vtune lies nearest target; frequency falls with code.
+
+    kind names another fixture for the search, where the bench's own fixture
+    adds nothing that reaches the tanks.
+    """
     seen = {}
 
     def at(code):
         if code not in seen:
-            seen[code] = short_frequency(run, code, vtune, f"band{code}")
+            seen[code] = short_frequency(run, code, vtune, f"band{code}", kind=kind)
         return seen[code]
 
     code = 4
@@ -300,17 +305,17 @@ def nearest_band(run, vtune=0.6, target=TARGET_HZ):
     return best, at(best)
 
 
-def trim_vtune(run, code, target=TARGET_HZ, start=0.6, iterations=4):
+def trim_vtune(run, code, target=TARGET_HZ, start=0.6, iterations=4, kind=None):
     """Secant search of vtune for target; limited by count, not by time."""
-    points = [(start, short_frequency(run, code, start, "trim0"))]
+    points = [(start, short_frequency(run, code, start, "trim0", kind=kind))]
     second = start + (0.1 if points[0][1] < target else -0.1)
-    points.append((second, short_frequency(run, code, second, "trim1")))
+    points.append((second, short_frequency(run, code, second, "trim1", kind=kind)))
     for step in range(2, iterations + 2):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if abs(f1 - target) < 0.05e6 or f1 == f0:
             break
         vtune = min(1.2, max(0.0, v1 + (target - f1) * (v1 - v0) / (f1 - f0)))
-        points.append((vtune, short_frequency(run, code, vtune, f"trim{step}")))
+        points.append((vtune, short_frequency(run, code, vtune, f"trim{step}", kind=kind)))
     return min(points, key=lambda point: abs(point[1] - target))
 
 

@@ -61,7 +61,7 @@ xcout  dout 0 cparasitic c=5f
 .control
 set num_threads=1
 save v(clk) v(dout) i(vsense) i(vdut)
-tran 20p 250n
+tran 20p 180n
 
 let vh   = vdd_ctl/2
 let tper = tper_ctl
@@ -112,8 +112,10 @@ meas tran iavg avg i(vdut) from=$&t0 to=$&t5
 let idd_ua = -iavg*1e6
 
 * leakage with en low and the clock stopped
-let tl0 = 230e-9
-let tl1 = 250e-9
+* The supply current settles within 10 ns of en falling at 140 ns, at
+* slow_cold and fast_hot, so the window is 20 to 40 ns after it.
+let tl0 = 160e-9
+let tl1 = 180e-9
 let ilk = 0
 meas tran ilk avg i(vdut) from=$&tl0 to=$&tl1
 let ileak_na = -ilk*1e9
@@ -149,7 +151,10 @@ echo "clk_cin_ff = $&clk_cin_ff"
 * their cleared state, and edges are only counted 20 ns after en rises.
 * Edges are counted on the raw time points, because a when measure that finds
 * no crossing fails and keeps its old value. The loop's vectors are made in
-* the constant plot, which stays visible from every later run.
+* the constant plot, which stays visible from every later run. The step cap
+* is 5 ns. A leakage failure drifts slowly before it toggles a stage, and with
+* the first toggle cells, which had no keepers, this deck still counted all 10
+* of their idle edges at fast_hot.
 setplot const
 let vh_idle    = vdd_ctl/2
 let tper_idle  = tper_ctl
@@ -191,7 +196,7 @@ while m < 4
   alterparam ten_again = $&tagain
   reset
   save v(dout) v(clk) v(xdut.div2) v(xdut.div4)
-  tran 20p $&tend 0 1n
+  tran 20p $&tend 0 5n
   let n = length(time)
   let late = time[1,n-1] gt tcount
   let early = time[1,n-1] lt tp

@@ -6,8 +6,10 @@ import numpy as np
 
 from .common import figure, fixture, log, main, nearest_band, pwl, transient
 
-STOP = 200e-9
-SAMPLE = (150e-9, 200e-9)
+# test_en rises at 20 ns and order_out holds its final level from 30 ns at
+# slow_cold, so the 50 ns sample window opens 30 ns after test_en.
+STOP = 100e-9
+SAMPLE = (50e-9, 100e-9)
 
 # The second run exchanges only the squarers' Q inputs, so a sampler stuck at
 # either level fails one of the two runs.
@@ -32,7 +34,10 @@ def order_bit(run, code, label, replace=None):
 
 
 def bench(run):
-    code, _ = nearest_band(run)
+    # The band search runs on the core fixture, at about half the cost. With
+    # test_en low nothing behind the squarers reaches the tanks, and both
+    # fixtures give the same frequencies to 1 kHz.
+    code, _ = nearest_band(run, kind="core")
     figure("band_code", code)
     normal = order_bit(run, code, "normal")
     swapped = order_bit(run, code, "swapped", SWAPPED)

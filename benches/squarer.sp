@@ -148,14 +148,15 @@ let idd_on_ua = -1e6*mean(i(vsquarer)[lo,hi])
 print settle_ns duty_pct idd_on_ua
 
 * idle and disabled, no signal
-* Leakage is averaged from 2 ns to 9 ns, before the enable edge.
+* Leakage is averaged from 2 ns to 9 ns, before the enable edge. Nothing
+* switches here, so the step is five times that of the start-up run.
 alter @vsignal[sin] = [ $&vsupply 0 403e6 ]
-let step = 1/403e6/200
+let step = 1/403e6/40
 tran $&step 150n
 linearize v(out) i(vsquarer)
 let samples = length(time)
 let idle_out_v = v(out)[samples-1]
-let idd_off_na = -1e9*mean(i(vsquarer)[floor(2e-9*403e6*200),floor(9e-9*403e6*200)])
+let idd_off_na = -1e9*mean(i(vsquarer)[floor(2e-9*403e6*40),floor(9e-9*403e6*40)])
 print idle_out_v idd_off_na
 .endc
 

@@ -10,8 +10,10 @@ AVERAGE = (300e-9, 400e-9)
 
 
 def bench(run):
-    code, _ = nearest_band(run)
-    vtune, frequency = trim_vtune(run, code)
+    # Band and vtune are searched on the core fixture. With test_en low nothing
+    # behind the squarers reaches the tanks, so the frequencies are the macro's.
+    code, _ = nearest_band(run, kind="core")
+    vtune, frequency = trim_vtune(run, code, kind="core")
     log(f"supply: code {code}, vtune {vtune:.3f} V for {frequency / 1e6:.3f} MHz")
 
     vectors = ["i(vdd)", "v(ip)", "v(in)"]

@@ -7,9 +7,13 @@ from measure import oscillation
 from .common import (ENABLE, NODES, TARGET_HZ, enable_edge, figure, fixture, kick, log, main,
                      nearest_band, transient)
 
+# The record ends 0.4 us after enable, well inside the rows' 1.5 us. A case
+# passes only when every node has settled before the final window opens, so a
+# mode still changing at the end of the shorter record fails.
 KICK = ENABLE + 2e-9
-STOP = ENABLE + 1.5e-6
+STOP = ENABLE + 0.4e-6
 FINAL = (STOP - 150e-9, STOP)
+SETTLE_BY = FINAL[0] - ENABLE
 QUARTER = 0.25 / TARGET_HZ
 
 
@@ -33,7 +37,7 @@ def final_lag(run, code, case):
     wave = run.waveform(f"{case}.txt", NODES, STOP)
     result = oscillation.settled(wave, FINAL, ENABLE)
     log(f"{case}: Q lags I by {result.lag_deg:.2f} deg at {FINAL[1] * 1e6:.2f} us, "
-        f"amplitude {result.amplitude:.3f} V")
+        f"amplitude {result.amplitude:.3f} V, settled {result.settle * 1e9:.1f} ns after enable")
     return result
 
 
@@ -42,7 +46,9 @@ def bench(run):
     figure("band_code", code)
     for case in ("q_positive", "q_negative", "q_leading"):
         result = final_lag(run, code, case)
-        figure(f"{case}_i_leads", 1 if result.i_leads else 0)
+        settled = result.settle <= SETTLE_BY
+        figure(f"{case}_settle_us", min(result.settle, STOP - ENABLE) * 1e6)
+        figure(f"{case}_i_leads", 1 if (result.i_leads and settled) else 0)
 
 
 if __name__ == "__main__":

@@ -629,6 +629,83 @@ now gives absolute maximum ratings with a vtune floor of 0.2 V while ``en`` is
 high, and states what the loop's charge pump and filter must guarantee.
 ``oxide_rating`` is judged at that floor at every corner.
 
+3.30 Wrong-mode records longer than the start-up
+------------------------------------------------
+
+The ``wrongmode`` bench ran each case for 1.5 us after enable. In every case
+the four nodes settled within 37 ns of enable at fast_hot and 62 ns at
+slow_cold, and the lag at 0.5 us matched the lag at 1.6 us within 0.001
+degrees (90.153 and 90.251 degrees). Each record now ends 0.4 us after
+enable, and a case passes only when every node has settled before its final
+150 ns window, so a mode still changing at the end fails. The bench took 146
+to 203 CPU s a corner against 419 to 474 s (``signoff sim``, folders
+``build/short/wm_*``).
+
+These runs also showed that the enable edge alone puts 2 to 7 mV of
+differential swing on both tanks within a nanosecond, with I already leading.
+The two 10 uV Q-only kicks therefore read the same to four digits, and the
+Q-leading seed of about 1 mV never puts Q ahead of I. The wrong-mode rows test
+less than their descriptions say, and the case stays open in
+``signoff/pending`` (``wrong_mode_seed``) until its seeds outweigh the enable
+edge's own kick.
+
+3.31 Order and supply searches on the whole macro
+-------------------------------------------------
+
+The ``order`` and ``supply`` benches chose their band code, and ``supply`` its
+vtune, with short runs of the whole macro, which took 27 to 39 s each against
+13 to 22 s on the core fixture. With test_en low both fixtures gave the same
+frequency to 1 kHz for every code tried at all three corners, so both searches
+run on the core fixture (``nearest_band`` and ``trim_vtune`` take the fixture
+as an argument). The order runs also lasted 200 ns for a sample window at 150
+to 200 ns, although order_out reached its final level within 10 ns of test_en
+at slow_cold. They now end at 100 ns with the window at 50 to 100 ns. The
+order bench took 104 to 137 CPU s against 192 to 250 s, and the planted
+sampler fault still reads 0 as built and 1 exchanged at slow_cold and
+fast_hot.
+
+3.32 Divider hold at a 1 ns step cap
+------------------------------------
+
+The ``divider`` deck capped the step at 1 ns through each 4 us hold, about
+4,000 of the 6,200 to 6,800 time points of each idle run. With the first
+toggle cells, which had no keepers, the deck counted the same 10 idle edges at
+fast_hot with a 5 ns or 10 ns cap as with 1 ns, and the current cells counted
+none, so the cap is now 5 ns. The first run lasted 250 ns only to read the
+leakage at 230 to 250 ns, although the supply current settles within 10 ns of
+``en`` falling at 140 ns. The window is now 160 to 180 ns and the run ends at
+180 ns. The deck took 96 to 106 CPU s against 139 to 143 s. Larger caps in the
+first run were rejected because they moved the clock input capacitance by 4%.
+
+3.33 Sampler window at every corner
+-----------------------------------
+
+The ``sampler`` deck ran its nine bisection runs with all six flip-flops at
+every corner, although only slow_cold judges the window. The window now has
+its own deck, ``benches/sampler_window.sp``, with the four window instances,
+and signoff runs it only at the row's corner. The capture deck keeps the two
+capture instances. The window read 141.384 ps at slow_cold as before, the
+capture figures moved by at most 0.2%, and the two decks take 11 to 15 CPU s
+a corner plus 50 s at slow_cold, against about 118 s a corner before.
+
+3.34 Squarer idle run at the start-up step
+------------------------------------------
+
+The idle run of the ``squarer`` deck used the start-up run's step of 1/200 of
+a cycle for 150 ns, although nothing switches in it. The step is now five
+times larger. The idle output and current are unchanged to six digits at all
+three corners, and the deck takes 14 to 16 CPU s against 19 to 20.
+
+3.35 Model bench steps
+----------------------
+
+The model bench's core run capped the step at 50 ps and its two driven runs
+at 10 ps. With the trapezoidal loss added back (section 3.26) the core run
+keeps an 80 ps cap, and the driven runs' fundamentals need no more than a
+20 ps cap. At typical the core read 405.11 against 405.10 MHz, the driven
+coupling 187.2 uS at 29.3 degrees in both, and the driven node capacitance
+1.6066 against 1.6063 pF (``build/dev/model_typ2`` against ``build/model``).
+
 4. Corners, mismatch and crossings
 ==================================
 
