@@ -1043,7 +1043,8 @@ and with Q driven, and the final amplitude is the core's own in the same
 bench. No parameter is taken from a measured frequency.
 
 The parameters of each corner are listed below, from ``make model`` of the
-core with the 20.74 um trim (folders ``build/model/spec/model/CORNER``).
+core with the 20.74 um trim and the model bench's steps of section 3.35
+(folders ``build/model/spec/model/CORNER``).
 Capacitances are a node's.
 
 .. list-table::
@@ -1101,7 +1102,7 @@ The model against the extracted core at vtune 0.6 V is given below, from the
 same runs. The core's frequency carries the trapezoidal rule's phase loss
 added back (section 3.26), and it rose by about 0.13% with that correction,
 so the model, which takes no parameter from a measured frequency, now reads
-0.05 to 0.25% below the core where it read -0.12 to +0.09% beside the biased
+0.05 to 0.26% below the core where it read -0.12 to +0.09% beside the biased
 figure. The start-up time and amplitude are printed beside the core's and
 gate nothing. The amplitude is the core's own, taken as a parameter.
 
@@ -1113,21 +1114,21 @@ gate nothing. The amplitude is the core's own, taken as a parameter.
      - slow_cold
      - fast_hot
    * - Core frequency (MHz)
-     - 405.10
-     - 400.99
-     - 406.22
+     - 405.11
+     - 401.01
+     - 406.23
    * - Model frequency (MHz)
      - 404.54
      - 399.99
      - 406.03
    * - Error (%)
-     - -0.138
-     - -0.248
-     - -0.046
+     - -0.141
+     - -0.252
+     - -0.048
    * - Core start-up (us)
      - 0.047
-     - 0.061
-     - 0.037
+     - 0.063
+     - 0.038
    * - Model start-up (us)
      - 0.055
      - 0.065
