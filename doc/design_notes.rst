@@ -1067,7 +1067,7 @@ Capacitances are a node's.
      - 1.639
      - 1.611
    * - Driven core with Q held (pF)
-     - 1.606
+     - 1.607
      - 1.631
      - 1.613
    * - Loaded Q
