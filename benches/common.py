@@ -93,7 +93,10 @@ class Run:
         self.core = self.fixture["core"]
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.dir.mkdir(parents=True, exist_ok=True)
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        # Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
+        # circuit, which doubled the time points of the runs with the logic.
+        # xtrtol keeps the default, so those runs step as the rest do.
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
         lines += [f"osdi {osdi / name}" for name in OSDI]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -8,21 +8,24 @@ from measure import figures
 
 from .common import NODES, ROOT, BenchError, fixture, log, pwl, transient
 
-TEST = 0.1e-6
 REF_PERIOD = 200e-9
+FAST_PERIOD = 50e-9
+WINDOW = 16 * REF_PERIOD
 AFTER_DONE = 100e-9
 
-# done rises 23.5 reference cycles after a mid-cycle start: two synchroniser
-# flops, the accepting edge, the counter clear, the settle guard, the 16-cycle
-# window and the drain. The live run ends 100 ns after that, and a later done
-# fails the bench. ngspice's conditional stop was tried instead and cost 30%
-# more CPU.
-DONE_AFTER_START = 23.5 * REF_PERIOD
-LIVE_STOP = TEST + DONE_AFTER_START + AFTER_DONE
+# The count window is 16 cycles of 5 MHz, as a tester runs it, but the
+# reference runs faster outside it, because live test mode is the costliest
+# part of every run with the logic. A start in the middle of a cycle opens the
+# window 4.5 cycles later (synchroniser, accepting edge, clear and settle
+# guard), and done rises on the third edge after the window closes. A run
+# ends 100 ns after done, and a later done fails the bench. ngspice's
+# conditional stop was tried instead and cost 30% more CPU.
+LEAD = 4.5
+DRAIN = 3
 
 # Only digital counts and the settled swing are judged with the logic, so the
 # step cap is 80 ps in every run of the macro with the logic.
-STEP = "80p"
+STEP = 80e-12
 
 IMAGE = ROOT / "build/rtl/akavco_test.vvp"
 COSIM = ROOT / "benches/include/akavco_test_cosim.inc"
@@ -30,32 +33,36 @@ LOGIC = ["v(ref)", "v(start)", "v(done)", "v(order)", "v(window)"] + \
     [f"v(count{k})" for k in range(8)]
 
 
-def clock(name, vdd, period):
-    return f"{name} 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:g} {period:g})"
+def reference(vdd, segments, stop):
+    """Reference clock as a PWL, from (start, period) segments in time order.
 
-
-def logic_fixture(vdd, start, fast_until=None):
-    """Reference, reset and start through standard cells, and the logic image.
-
-    With fast_until the reference runs at four times its rate until then and
-    at 5 MHz after, through a standard-cell mux switched while both are low.
+    Every segment must begin on an edge of the one before. Edges are placed
+    in whole picoseconds, so a window holds exactly 16 slow cycles.
     """
+    bounds = [(round(begin * 1e12), round(period * 1e12)) for begin, period in segments]
+    bounds.append((round(stop * 1e12), 0))
+    points = []
+    for (begin, period), (end, _) in zip(bounds, bounds[1:]):
+        if end < bounds[-1][0] and (end - begin) % period:
+            raise BenchError(f"reference segment at {begin} ps does not end on one of its edges")
+        for rise in range(begin, end, period):
+            fall = rise + period // 2
+            points += [(rise, 0), (rise + 50, vdd), (fall, vdd), (fall + 50, 0)]
+    lines = [" ".join(f"{t}p {v:g}" for t, v in points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def logic_fixture(vdd, start, segments, stop, maxstep):
+    """Reference, reset and start through standard cells, and the logic image."""
     if not IMAGE.exists():
         raise BenchError(f"{IMAGE.relative_to(ROOT)} is missing; build it with 'make rtl'")
-    include = COSIM.read_text().replace("$ROOT", str(ROOT))
-    if fast_until is None:
-        reference = [f"vref {clock('refs', vdd, REF_PERIOD)}",
-                     "xbref ref refs vdrv 0 sg13g2_buf_2"]
-    else:
-        reference = [f"vref {clock('refslow', vdd, REF_PERIOD)}",
-                     f"vreffast {clock('reffast', vdd, REF_PERIOD / 4)}",
-                     f"vrefsel refsel 0 {pwl((0, 0), (fast_until, 0), (fast_until + 0.1e-9, vdd))}",
-                     "xmref refs reffast refslow refsel vdrv 0 sg13g2_mux2_1",
-                     "xbref ref refs vdrv 0 sg13g2_buf_2"]
+    delay = max(100e-12, maxstep)
+    include = COSIM.read_text().replace("$ROOT", str(ROOT)).replace("$DELAY", f"{delay:g}")
     return "\n".join([
         include,
         "* reference, reset and start through standard cells",
-        *reference,
+        f"vref refs 0 {reference(vdd, segments, stop)}",
+        "xbref ref refs vdrv 0 sg13g2_buf_2",
         f"vrst rsts 0 {pwl((0, 0), (20e-9, 0), (20.1e-9, vdd))}",
         "xbrst rst_n rsts vdrv 0 sg13g2_buf_1",
         f"vstart starts 0 {start}",
@@ -74,15 +81,15 @@ def read_result(wave, vdd, at):
     return count, int(high("v(order)"))
 
 
-def simulate(run, code, vtune, en, start, label, stop, maxstep=STEP, fast_until=None):
+def simulate(run, code, vtune, en, test_en, start, segments, label, stop, maxstep=STEP):
     """The macro from a running start with the logic; returns the waveform."""
     vdd = run.vdd
-    test_en = pwl((0, 0), (TEST, 0), (TEST + 0.1e-9, vdd))
+    test_en = pwl((0, 0), (test_en, 0), (test_en + 0.1e-9, vdd))
     body = fixture(run, code, vtune, en, test_en, running=True)
     written = NODES + LOGIC
-    deck = transient(stop, written, f"{label}.txt", maxstep=maxstep)
-    run.simulate(label, body + "\n" + logic_fixture(vdd, start, fast_until) + "\n" + deck,
-                 [f"{label}.txt"])
+    deck = transient(stop, written, f"{label}.txt", maxstep=f"{maxstep:g}")
+    logic = logic_fixture(vdd, start, segments, stop, maxstep)
+    run.simulate(label, body + "\n" + logic + "\n" + deck, [f"{label}.txt"])
     return run.waveform(f"{label}.txt", written, stop)
 
 

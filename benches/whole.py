@@ -12,19 +12,29 @@ from .common import (ENABLE, NODES, BenchError, enabled, figure, log, main, mean
                      nearest_band, pwl, report_stress, stress_control, stress_vectors, transient)
 
 # The enable edge and normal mode run without the logic, and test mode then
-# runs with the logic from a running tank. The logic's bridges double the
-# number of time points, so they are kept out of the start-up run. Both runs
-# share the 80 ps step cap, so the count and the normal-mode frequency carry
-# the same small numerical frequency error.
+# runs with the logic from a running tank. Both runs share the 80 ps step cap
+# and trtol, so the count and the normal-mode frequency carry the same small
+# numerical frequency error.
 
 NORMAL = (1.6e-6, 1.75e-6)
+
+# test_en and start rise together in the middle of a 20 MHz cycle, and the
+# 4.5 cycles to the window outlast the squarers' start-up limit of 200 ns.
+TEST = 0.075e-6
+OPENS = TEST + testmode.LEAD * testmode.FAST_PERIOD
+REFERENCE = [(0, testmode.FAST_PERIOD), (OPENS, testmode.REF_PERIOD),
+             (OPENS + testmode.WINDOW, testmode.FAST_PERIOD)]
+DONE = OPENS + testmode.WINDOW + testmode.DRAIN * testmode.FAST_PERIOD
+LIVE_STOP = DONE + testmode.AFTER_DONE
 
 
 def operating_point(run):
     """Band code and vtune: searched, or fixed by make testmode through --at."""
     band, vtune = os.environ.get("SIGNOFF_BAND"), os.environ.get("SIGNOFF_VTUNE")
     if band is None and vtune is None:
-        code, _ = nearest_band(run)
+        # searched on the core fixture: with test_en low nothing behind the
+        # squarers reaches the tanks
+        code, _ = nearest_band(run, kind="core")
         return code, 0.6
     if band is None or vtune is None:
         raise BenchError("give both band and vtune, or neither")
@@ -37,7 +47,7 @@ def normal_mode(run, code, vtune):
     stop = NORMAL[1]
     text = run.simulate("normal", body + "\n" + transient(
         stop, written, "normal.txt", stress_vectors(run), stress_control(run, NORMAL[0]),
-        maxstep=testmode.STEP), ["normal.txt"])
+        maxstep=f"{testmode.STEP:g}"), ["normal.txt"])
     wave = run.waveform("normal.txt", written, stop)
     result = oscillation.settled(wave, NORMAL, ENABLE)
     log(f"normal: {result.frequency / 1e6:.3f} MHz, amplitudes {result.amplitudes}, "
@@ -47,19 +57,22 @@ def normal_mode(run, code, vtune):
 
 def live_count(run, code, vtune):
     vdd = run.vdd
-    start = pwl((0, 0), (testmode.TEST, 0), (testmode.TEST + 0.1e-9, vdd))
-    wave = testmode.simulate(run, code, vtune, vdd, start, "test", testmode.LIVE_STOP)
+    start = pwl((0, 0), (TEST, 0), (TEST + 0.1e-9, vdd))
+    wave = testmode.simulate(run, code, vtune, vdd, TEST, start, REFERENCE, "test", LIVE_STOP)
     # done must leave room for the read 50 ns after it
-    done = [t for t in testmode.done_edges(wave, vdd) if t + 60e-9 <= testmode.LIVE_STOP]
+    done = [t for t in testmode.done_edges(wave, vdd) if t + 60e-9 <= LIVE_STOP]
     marked = testmode.windows(wave, vdd)
     if not marked:
         raise BenchError("the logic never opened and closed its count window")
     window = marked[0]
+    if abs(window[1] - window[0] - testmode.WINDOW) > 1e-9:
+        raise BenchError(f"the count window lasted {(window[1] - window[0]) * 1e6:.4f} us, "
+                         f"not 16 cycles of 5 MHz")
     cycles = testmode.i_cycles(wave, *window)
     count, order = testmode.read_result(wave, vdd, done[0] + 50e-9) if len(done) else (-1, 0)
     testmode.describe("live", window, cycles, f", count {count}, order {order}")
     return {"cycles": cycles, "window": window[1] - window[0], "count": count, "order": order,
-            "done": done[0] - testmode.TEST if len(done) else None}
+            "done": done[0] - TEST if len(done) else None}
 
 
 def bench(run):
@@ -94,7 +107,7 @@ def bench(run):
     figure("order_bit", test["order"])
     figure("order_ok", 1 if (test["order"] == 1 and i_leads) else 0)
     figure("done_live", 1 if test["done"] is not None else 0)
-    figure("done_us", test["done"] * 1e6 if test["done"] is not None else testmode.LIVE_STOP * 1e6)
+    figure("done_us", test["done"] * 1e6 if test["done"] is not None else LIVE_STOP * 1e6)
     if math.isnan(normal.lag_deg):
         log("no quadrature phase in normal mode")
     report_stress(run, text)

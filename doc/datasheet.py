@@ -1194,7 +1194,8 @@ def section_testmode(inputs):
         f"The live measurement of the whole-macro bench at each corner is listed below, from "
         f"{macro.label}, on the extracted core with the schematic test path and the test logic "
         "in co-simulation. The expected count is the number of I cycles in the window divided "
-        "by 8, and done is timed from start.",
+        "by 8. The bench runs the reference at 20 MHz outside the window, so done is timed from "
+        "start on that faster sequence (4.5 fast cycles, the window and three fast cycles).",
         "",
         list_table(["Corner", "Code", "vtune", "f, normal mode", "f, in the window", "Count",
                     "Expected", "Order", "done"], lines),

@@ -706,6 +706,72 @@ keeps an 80 ps cap, and the driven runs' fundamentals need no more than a
 coupling 187.2 uS at 29.3 degrees in both, and the driven node capacitance
 1.6066 against 1.6063 pF (``build/dev/model_typ2`` against ``build/model``).
 
+3.36 Logic runs at trtol 1
+--------------------------
+
+Every run with the test logic took twice the time points of the same run
+without it (section 3.8). ngspice lowers trtol from 7 to 1 for the whole
+circuit as soon as the deck holds an XSPICE device ("Reducing trtol to 1 for
+xspice 'A' devices"). A 0.4 us excerpt of the live run at typical took 8,807
+accepted and 3,316 rejected points and 175 CPU s with the logic, against 5,089
+and 6 points and 90 s without it, and a 0.2 us excerpt with the adc_bridge
+alone stepped exactly as one with the whole logic. With ``set xtrtol=7`` in
+each run's ``.spiceinit`` the 0.2 us excerpt took 2,572 and 3 points and 45 s,
+against 86 s before. The live and normal-mode runs now share trtol as well as
+the step cap, and the I cycles in the window moved from 1,296 to 1,293 against
+1,293.1 from the normal-mode frequency (``build/cpu/ex``,
+``build/cpu/base_whole_typ``, ``build/cpu/fin_whole_typ``).
+
+3.37 Reference at 20 MHz outside the count window
+-------------------------------------------------
+
+The live run spent 0.9 us before the window and 0.6 us after it at 5 MHz.
+The bench's reference is now a PWL clock at 20 MHz before and after the
+window and at 5 MHz across its 16 cycles, with edges in whole picoseconds, and
+the bench fails unless the window lasts exactly 3.2 us. test_en and start rise
+together at 0.075 us, and the 225 ns to the window outlast the squarers'
+200 ns start-up limit. The window itself is the tester's, and the logic's own
+sequence at 5 MHz is covered by its testbench. The live run fell from 4.9 to
+3.75 us. With section 3.36 the whole bench went from 2,909 to 1,370 CPU s at
+typical and took 1,318 s at fast_hot, with every row's figure unchanged within
+its count (``build/cpu/base_whole_typ``, ``fin_whole_typ``, ``fin_whole_fh``).
+Its band search now runs on the core fixture, as in section 3.31.
+
+3.38 Dead count depends on where the divider parks
+--------------------------------------------------
+
+Where each divider stage stops depends on the I cycles counted before the tank
+dies, and a leaky stage gives false edges in one phase only. With the first
+squarer and toggle stage at fast_hot the earlier dead bench read 63 counts. A
+shortened single sequence read 0 with those cells at a 1 ns and a 100 ps cap,
+at code 7 and at trtol 1, 9 with en falling 7 I cycles later, and 0 with 1
+cycle later. The bench therefore runs its sequence twice, en falling 7 I cycles
+later the second time, so that every stage parks once in each phase, and
+``dead_count`` is the larger read. It reads 6 with the first cells at fast_hot
+and 0 with the current ones at typical and fast_hot (``build/cpu/old3_dead_fh``,
+``fin3_dead_typ``, ``fin3_dead_fh``).
+
+3.39 Dead bench shortened
+-------------------------
+
+The good count, which is not judged, runs on a 40 MHz reference (about 20
+counts), and en falls at 0.675 us. The band search is dropped because en low
+cuts every tail and the bank bias, so the bench runs at code 4. The dead
+window stays 1.2 to 4.4 us after en falls, on the 5 MHz reference, and the
+step cap is 1 ns as in the divider's idle-hold deck. Both sequences together
+took 510 CPU s at typical and 575 s at fast_hot, against 1,066 s for the
+earlier single sequence at typical (``build/cpu/base_dead_typ``,
+``fin3_dead_typ``, ``fin3_dead_fh``).
+
+3.40 d_cosim back-ups with a long step
+--------------------------------------
+
+With a 1 ns cap the dead run stopped at fast_hot with "Timestep too small" at
+0.28 us. d_cosim backs up any step in which the co-simulated output came more
+than its output delay (100 ps) before the step's end. The logic's output
+delay is now the longer of 100 ps and the run's step cap, and the same deck
+then ran to the end (``build/cpu/fin2_dead_fh``).
+
 4. Corners, mismatch and crossings
 ==================================
 

@@ -28,6 +28,10 @@ aadc [%vd(ref_clk vss) %vd(rst_n vss) %vd(start vss) %vd(div_clk vss) %vd(order_
 * The image is built in the project folder with
 *   iverilog -g2012 -o build/rtl/akavco_test.vvp rtl/akavco_test.sv
 * and $ROOT is replaced with that folder before ngspice reads the deck.
+* $DELAY is replaced with the outputs' delay, 100 ps or the run's step cap if
+* that is longer. d_cosim backs up any step in which the co-simulated output
+* came more than the delay before the step's end, and a run with a 1 ns cap
+* and a 100 ps delay stopped with "Timestep too small".
 
 alogic [d_ref_clk d_rst_n d_start d_div_clk d_order_in]
 + [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_order d_done
@@ -37,7 +41,7 @@ alogic [d_ref_clk d_rst_n d_start d_div_clk d_order_in]
 .model akavco_test_vlog d_cosim
 + simulation = "ivlng"
 + sim_args   = ["$ROOT/build/rtl/akavco_test.vvp"]
-+ delay      = 100p
++ delay      = $DELAY
 
 * ----------------------------------------------------------------------------
 * Digital to analog
