@@ -32,11 +32,10 @@ LATER = 7 / TARGET_HZ
 # The bench therefore runs at code 4 without a band search.
 CODE = 4
 
-# The oscillator has died out long before the dead window, and the parked
-# divider only drifts, so the step cap is 1 ns as in the divider's idle-hold
-# deck. The live part is held by the truncation error either way, and the
-# logic's output delay follows the cap (akavco_test_cosim.inc).
-MAXSTEP = 1e-9
+# The whole bench's step cap, output delay and trtol, which ran at every
+# corner. A 1 ns cap stopped with "Timestep too small" soon after test_en rose,
+# at slow_cold and, with a slower test_en ramp, at typical and fast_hot.
+MAXSTEP = testmode.STEP
 
 
 def sequence(run, label, disable):

@@ -27,9 +27,9 @@ aadc [%vd(ref_clk vss) %vd(rst_n vss) %vd(start vss) %vd(div_clk vss) %vd(order_
 * vectors in port order, every bus MSB first, so count7 leads the outputs.
 * The image is built in the project folder with
 *   iverilog -g2012 -o build/rtl/akavco_test.vvp rtl/akavco_test.sv
-* and $ROOT is replaced with that folder before ngspice reads the deck.
-* $DELAY is replaced with the outputs' delay, 100 ps or the run's step cap if
-* that is longer. d_cosim backs up any step in which the co-simulated output
+* and the bench puts that folder into sim_args before ngspice reads the deck.
+* It also sets the outputs' delay, 100 ps or the run's step cap if that is
+* longer. d_cosim backs up any step in which the co-simulated output
 * came more than the delay before the step's end, and a run with a 1 ns cap
 * and a 100 ps delay stopped with "Timestep too small".
 
