@@ -757,11 +757,11 @@ and 0 with the current ones at typical and fast_hot (``build/cpu/old3_dead_fh``,
 The good count, which is not judged, runs on a 40 MHz reference (about 20
 counts), and en falls at 0.675 us. The band search is dropped because en low
 cuts every tail and the bank bias, so the bench runs at code 4. The dead
-window stays 1.2 to 4.4 us after en falls, on the 5 MHz reference, and the
-step cap is 1 ns as in the divider's idle-hold deck. Both sequences together
-took 510 CPU s at typical and 575 s at fast_hot, against 1,066 s for the
-earlier single sequence at typical (``build/cpu/base_dead_typ``,
-``fin3_dead_typ``, ``fin3_dead_fh``).
+window stays 1.2 to 4.4 us after en falls, on the 5 MHz reference. With a
+1 ns step cap both sequences together took 510 CPU s at typical and 575 s at
+fast_hot, against 1,066 s for the earlier single sequence at typical
+(``build/cpu/base_dead_typ``, ``fin3_dead_typ``, ``fin3_dead_fh``), but that
+cap did not hold at slow_cold (section 3.41).
 
 3.40 d_cosim back-ups with a long step
 --------------------------------------
@@ -771,6 +771,30 @@ With a 1 ns cap the dead run stopped at fast_hot with "Timestep too small" at
 than its output delay (100 ps) before the step's end. The logic's output
 delay is now the longer of 100 ps and the run's step cap, and the same deck
 then ran to the end (``build/cpu/fin2_dead_fh``).
+
+3.41 Dead run stopped at slow_cold
+----------------------------------
+
+In the clean-clone ``.ci/run`` of commit 7996d26 the dead bench, with a 1 ns
+step cap, a 1 ns output delay on the logic and trtol 7, stopped at slow_cold
+with "Timestep too small" 0.46 ns after test_en rose (typical and fast_hot
+ran). Hand runs of that deck showed the stop whatever the
+reference's phase and with a 200 ps cap. Gear integration, reltol 1e-4 and
+trtol 1 each ran past it. A 1 ns ramp on test_en's source let slow_cold run
+to the end but stopped typical at 0.42 us and fast_hot 0.7 ns after test_en
+(``build/dev/deadH_*``). trtol 1 ran at every corner but took 723 to 986 CPU s
+a corner and read 0 with the first squarer and toggle cells at fast_hot, where
+trtol 7 had read 6, so the bench would no longer show that defect
+(``build/dev/deadE_*``, and a copy of the project with the first cells). The
+bench now runs on
+the whole bench's numerics, an 80 ps cap, a 100 ps output delay and trtol 7,
+which the whole bench's live run had held at every corner. It read 0 in both
+sequences at every corner, with good counts of 20 and 21, in 1,239 to
+1,335 CPU s a corner on a machine loaded by a CI run (``build/dev/dead80_*``).
+With the first cells at fast_hot it also read 0 in both sequences, where the
+bench before this work (one sequence at 5 MHz, a 100 ps cap and trtol 1) read
+63, so the shortened bench no longer shows that defect. The case is listed in
+``signoff/pending`` (``dead_count_sensitivity``).
 
 4. Corners, mismatch and crossings
 ==================================

@@ -213,7 +213,9 @@ benches. The findings and what the design now carries are listed below.
      - Serious
      - Mended in the squarer and the divider (design notes, dead count).
      - ``dead`` bench rows ``dead_count`` and ``dead_done`` at every corner;
-       ``divider`` prints the edges with an idle clock.
+       ``divider`` prints the edges with an idle clock. The shortened dead
+       bench no longer reads the first cells' defect, which stays open in
+       ``signoff/pending`` (design notes, section 3.41).
    * - F3
      - CI takes 61 minutes on 8 cores; a start-up run spends 39% of its time on
        the idle test path's loads.
