@@ -41,67 +41,75 @@ The core (`qvco_core`) is drawn, and every row that simulates it is judged on
 its extracted netlist: Magic's capacitance extraction of the layout, with the
 MOS fingers joined into the schematic's devices. The squarers, divider and
 order sampler are simulated from their schematics with estimated wire loads.
-The figures below come from the clean-clone `.ci/run` of commit 39a6fa2 on
-2026-12-21 (`signoff run signoff/akavco.toml`, folder `build/signoff/akavco`,
-SIGNOFF OPEN with only the two pending rows failing, and `signoff run
-signoff/qvco_core.toml`, folder `build/signoff/qvco_core`, SIGNOFF PASS). Each
-bench chose its band code at its own corner. Where a row holds at every
-corner, the worst corner's figure is given. Rows not met are listed in
-`signoff/pending` with their reasons.
+Every judged frequency carries the trapezoidal rule's phase loss added back
+from the run's own steps, so it reads within 0.01% of a 10 ps run (design
+notes, section 3.26), and the tuning gains are local slopes, 50 mV apart and
+25 mV apart above 0.9 V. The figures below come from the clean-clone
+`.ci/run` of commit 47acde5 on 2026-12-21 (`signoff run
+signoff/akavco.toml`, folder `build/signoff/akavco`, SIGNOFF OPEN with only the two pending rows open, and
+`signoff run signoff/qvco_core.toml`, folder `build/signoff/qvco_core`,
+SIGNOFF PASS). Each bench chose its band code at its own corner. Where
+a row holds at every corner, the worst corner's figure is given. Rows not met
+are listed in `signoff/pending` with their reasons.
 
 The specification's rows are listed below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tuning_low | at most 395 MHz at 0.2 V | 397.4 MHz (typical 392.8, fast_hot 390.6) | slow_cold | missed, pending |
-| tuning_high | at least 415 MHz at 1.0 V | 415.5 MHz | slow_cold | met |
-| tuning_gain | at most 45 MHz/V | 42.4 MHz/V | slow_cold | met |
-| startup_time | at most 1.5 us | 0.062 us | slow_cold | met |
+| tuning_low | at most 395 MHz at 0.2 V | 397.5 MHz (typical 393.0, fast_hot 390.8) | slow_cold | missed, out of reach in the lock, pending |
+| tuning_high | at least 415 MHz at 1.0 V | 415.7 MHz | slow_cold | met |
+| tuning_gain | at most 45 MHz/V, largest local slope | 43.0 MHz/V | slow_cold | met |
+| startup_time | at most 1.5 us | 0.063 us | slow_cold | met |
 | startup_amplitude | at least 0.3 V | 0.421 V | slow_cold | met |
 | startup_order | I leads Q | 1 | every corner | met |
-| startup rows, 20 seeds | as above | 0.049 us, 0.494 V, I leads in all 20 | typical | met |
-| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean +0.16, sigma 0.41, so -1.05 to +1.38 deg | typical | met |
-| supply_current | at most 1.2 mA at 403 MHz | 0.481 mA (code 5, vtune 0.541 V) | typical | met |
+| startup rows, 20 seeds | as above | worst 0.048 us and 0.494 V, I leads in all 20 | typical | met |
+| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean +0.06, sigma 0.40, so -1.15 to +1.26 deg | typical | met |
+| supply_current | at most 1.2 mA at 403 MHz | 0.482 mA (code 5, vtune 0.536 V) | typical | met |
 | powerdown_current | at most 500 nA | 140 nA | fast_hot | met |
 | function_typical | at least 0.3 V, I leading | 0.497 V | typical | met |
 | function | at least 0.3 V, I leading | 0.421 V | slow_cold | met |
-| testmode_count | within 1 count | 162 against 162.0 (typical), 160 against 160.4 (slow_cold), 162 against 162.4 (fast_hot) | every corner | met |
+| testmode_count | within 1 count | 162 against 161.5 (typical), 160 against 159.9 (slow_cold), 162 against 162.0 (fast_hot) | every corner | met |
 | testmode_order | order bit 1 | 1 | every corner | met |
 | squarer_stability | at least 60 degrees | 89.2 degrees | slow_cold | met |
 | squarer_startup | at most 200 ns | 14.9 ns | slow_cold | met |
 | core_swing | at least 0.3 V, drawn core alone | 0.438 V | slow_cold | met |
-| model_agreement | within 1% | -0.003%, -0.116%, +0.090% (typical, slow_cold, fast_hot) | every corner | met |
+| model_agreement | within 1% | -0.141%, -0.252%, -0.048% (typical, slow_cold, fast_hot) | every corner | met |
 | logic_bench | no failed check | 0 of 12 cases | typical, Icarus | met |
 | logic_reset | no unknown output after reset | 0 | typical, Icarus | met |
 | flow_routing | no router violation | 0 | stock OpenROAD flow | met |
 | flow setup and hold, slow and fast | slack not negative, 5% derate | setup 12.04 and 13.08 ns, hold 0.39 and 0.13 ns (slow, fast) | stock OpenROAD flow | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | -101.4 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
 
-The project's own rows, from the reviews of the plan and of the first cut,
-are listed below.
+The project's own rows, from the reviews of the plan, of the first cut and of
+the drawn design, are listed below.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| wrong_mode_q_positive, wrong_mode_q_negative | I leads after a 10 uV kick on Q alone | 1 | every corner |
+| wrong_mode_q_positive, wrong_mode_q_negative | I leads after a 10 uV kick on Q alone, settled before the final window | 1 | every corner |
 | wrong_mode_q_leading | I leads within 1.5 us of a start with Q a quarter cycle ahead | 1 | every corner |
 | order_swapped | order bit 1 as built, 0 with the squarers' Q inputs exchanged | 1 | every corner |
-| testmode_count_normal | count within 1 of the normal-mode frequency times 0.4 us | 0.36 counts | typical |
+| testmode_count_normal | count within 1 of the normal-mode record's frequency times 0.4 us | 0.51 counts | typical |
 | testmode_done | done rises in the live measurement | 1 | every corner |
-| dead_count, dead_done | a dead oscillator reads 0 after a good count, without a reset, and done rises | 0 counts, done 1 (good counts 40 and 41) | every corner |
+| dead_count, dead_done | a dead oscillator reads 0 after a good count, without a reset, in two sequences, and done rises | 0 counts, done 1 (good counts DEAD_GOOD) | every corner |
 | oxide_stress | at most 1.5 V on any pair, switch or varactor, vtune 0.6 V | 1.336 V (band switch gate to drain) | fast_hot |
 | oxide_stress_ends | at most 1.5 V as above, vtune 0.2 and 1.0 V | 1.626 V (varactor gate to well; typical 1.469, slow_cold 1.285) | fast_hot, missed, pending |
-| oxide_rating | at most 1.65 V, vtune 0.2 and 1.0 V | 1.626 V | fast_hot |
-| kvco_min | at least 1 MHz/V over every 0.1 V step | 5.1 MHz/V | slow_cold |
+| oxide_rating | at most 1.65 V at vtune 0.2 V, the floor of the ratings with en high, and 1.0 V | 1.626 V | fast_hot |
+| kvco_min | at least 1 MHz/V, local slopes from vtune 0.2 to 1.0 V | 3.7 MHz/V | slow_cold |
+| tuning_fold | gain keeps its sign from 0.2 V to at least 1.025 V | 1.025 V | typical and slow_cold |
+| step_error | at most 0.02% change with the step cap halved | 0.0054% | slow_cold |
 | start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.86 | fast_hot |
 | divider_ratio | 8 at 450 MHz | 8 | every corner |
 | divider_idle_hold | no divider edge with a parked clock | 0 | every corner |
-| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 2.77 MHz | fast_hot |
+| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 2.76 MHz | fast_hot |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
-At typical the macro runs at 404.1 MHz at code 5 and 0.6 V, with a tuning gain
-of 40.2 MHz/V at its steepest and a supply pushing of -43 MHz/V, which is why
-the centre taps need a filtered supply. The drawn core measures 277.3 x
+At typical the macro runs at 405.1 MHz at code 5 and 0.6 V. The tuning
+bench's code 4 covers 393.0 to 416.3 MHz over vtune 0.2 to 1.0 V with a
+steepest local gain of 40.5 MHz/V, and the supply pushing is -43.5 MHz/V,
+which is why the centre taps need a filtered supply. The gain keeps its sign
+up to 1.025 V at every corner, and vtune must stay at or above 0.2 V while en
+is high (datasheet, sections 2.1 and 2.2). The drawn core measures 277.3 x
 197.4 um (`doc/qvco_core_layout.png`, made by `make layout`).
 
 ## 3. Ports
@@ -112,7 +120,7 @@ block beside the macro.
 | Port | Direction | Function |
 |---|---|---|
 | ip, in, qp, qn | inout | Tank nodes, to the inductors' outer ends and the mixer gates |
-| vtune | input | Tuning voltage, 0.2 to 1.0 V; no on-chip series resistor |
+| vtune | input | Tuning voltage, 0.2 to 1.0 V, never below 0.2 V while en is high (datasheet, section 2.1); no on-chip series resistor |
 | en | input | Enable, active high; low cuts every tail and the bank bias |
 | band[2:0] | input | Band code, static; a higher code adds capacitance and lowers the frequency |
 | test_en | input | Powers the squarers, divider and order sampler |
@@ -189,39 +197,41 @@ list, `signoff/pending`, which CI prints.
 
 ## 6. Bench CPU time
 
-The CPU time of each bench, one ngspice thread, is given below for one run
-at one corner, as printed by the bench (`cpu_s`), on the extracted core, from
-the clean-clone `.ci/run` of commit 39a6fa2. The deck benches print no CPU
-time and are given as the wall time of their runs. The same benches took about
-2.4 times as long in the earlier runs that the design notes quote, on another
-machine of the same kind.
+The CPU time of each bench, one ngspice thread, is given below for one run at
+one corner, as printed by the bench (`cpu_s`), on the extracted core, from the
+clean-clone `.ci/run` of commit 47acde5, in seconds and in units of that
+run's typical start-up run (`startup` at typical, 225 s on this machine with
+eight benches running at once). The deck benches and the logic and flow
+commands print no CPU time and are given as the wall time of their runs. A
+cost in units holds across machines of this kind, which differ by up to 2.5
+times in speed.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 1264 s | 1048 s | 1473 s | 3 |
-| dead | 595 s | 489 s | 673 s | 3 |
-| startup | 84 s | 78 s | 92 s | 3, and 20 seeds of 83 to 89 s (1716 s in all) at typical |
-| tuning | 233 s | 238 s | 237 s | 3 |
-| wrongmode | 220 s | 218 s | 236 s | 3 |
-| order | 109 s | 90 s | 137 s | 3, and 3 more (75 to 109 s) for the planted fault |
-| model | 84 s | 78 s | 92 s | 3, and 3 more (90 to 93 s) for the planted fault |
-| supply | 143 s | | | 1 |
-| powerdown | | | 2 s | 1 |
-| noise | 23 s | | | 1 |
-| logic (Icarus) | 19 s | | | 1, and 1 more (18 s) for the planted fault |
-| flow (OpenROAD, one thread) | 57 s | | | 1 |
-| core (drawn core alone) | 30 s | 25 s | 35 s | 3 (`signoff/qvco_core.toml`) |
-| squarer, divider, sampler | 7 to 8 s, 61 to 65 s and 49 to 53 s of wall time a corner | | | 3 each |
+| whole | 1222 s, 5.43 | 1147 s, 5.10 | 1279 s, 5.68 | 3 |
+| dead | 1210 s, 5.38 | 1171 s, 5.20 | 1283 s, 5.70 | 3 |
+| startup | 225 s, 1.00 | 200 s, 0.89 | 245 s, 1.09 | 3, and 20 seeds at typical of 188 to 225 s (4092 s, 18.18) |
+| tuning | 418 s, 1.85 | 450 s, 2.00 | 473 s, 2.10 | 3 |
+| wrongmode | 179 s, 0.80 | 174 s, 0.77 | 215 s, 0.95 | 3 |
+| order | 138 s, 0.61 | 113 s, 0.50 | 150 s, 0.67 | 3, and 3 more for the planted fault (75 to 107 s, 270 s in all) |
+| model | 114 s, 0.51 | 109 s, 0.48 | 141 s, 0.62 | 3, and 3 more for the planted fault (125 to 146 s, 400 s in all) |
+| supply | 234 s, 1.04 | | | 1 |
+| powerdown | | | 5 s, 0.02 | 1 |
+| noise | 44 s, 0.19 | | | 1 |
+| logic (Icarus, wall) | 42 s, 0.19 | | | 1, and 1 more for the planted fault (28 s) |
+| flow (OpenROAD, wall) | 138 s, 0.61 | | | 1 |
+| core (drawn core alone) | 62 s, 0.28 | 55 s, 0.24 | 73 s, 0.33 | 3 (`signoff/qvco_core.toml`) |
+| squarer (wall) | 19 s, 0.08 | 19 s, 0.09 | 15 s, 0.07 | 3 |
+| divider (wall) | 93 s, 0.42 | 94 s, 0.42 | 97 s, 0.43 | 3 |
+| sampler (wall) | 11 s, 0.05 | 13 s, 0.06 | 10 s, 0.05 | 3 |
+| sampler_window (wall) | | 41 s, 0.18 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 
-All the benches and fault reruns together took 179 CPU minutes, and the
-whole `.ci/run` took 34.6 minutes on 8 cores (07:23 to 07:58 UTC). The aim of
-30 minutes for CI and 20 CPU minutes a bench run is missed, because the whole
-bench takes 21 and 25 CPU minutes at typical and fast_hot, as
-`signoff/pending` records (`whole_cpu_time`). The total is within the 200
-CPU minutes of the aim.
-
-The live test-mode run sets the pace. With the test path on, the four
-squarers switch at the oscillation frequency and the divider and the logic's
-bridges follow, and the run takes 11 to 13 CPU minutes for each simulated
-microsecond against about 3.5 in normal mode (design notes, section 3.20).
+All the benches and fault reruns together took 16,512 CPU s, 73.4 units,
+against the aim of 70 units, and no run took more than 5.7 units against the
+aim of 12. The whole `.ci/run` took 55.1 minutes on 8 cores (14:19:45 to 15:14:53 UTC), with other simulations sharing the machine for its first 25 minutes.
+The aim in units is missed by 3.4 units, as `signoff/pending` records
+(`whole_cpu_time`). The 20 start-up seeds that the mismatch rows need are 18
+units, and the whole and dead benches, whose live test mode must count over
+16 cycles of the 5 MHz reference, about 33. The cuts of this work are in the
+design notes, sections 3.26 to 3.41.
