@@ -17,7 +17,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS       := build/layout/qvco_core.gds
 EXTRACTED := build/extracted/qvco_core_merged.spice
 
-.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor model sweep flow logic datasheet layout check clean
+.PHONY: all rtl gds extracted test typ testmode corners mc crossings varactor isf model sweep flow logic datasheet layout check clean
 
 all: rtl extracted
 
@@ -75,6 +75,18 @@ crossings: rtl extracted
 
 varactor:
 	$(SIM) varactor --out build/varactor | tee build/varactor.log
+
+# Large-signal phase noise at each locked corner on the extracted core and at
+# typical on the schematic, with a typical start-up run as the CPU unit
+ISF_RUNS := $(addprefix extracted:build/isf/,$(CORNERS)) schematic:build/isf/schematic
+isf: extracted
+	@mkdir -p build; set -eo pipefail; \
+	$(SIM) startup --corner typical --samples 0 --out build/isf/startup | tee build/isf.startup.log; \
+	for corner in $(CORNERS); do \
+	    $(SIM) isf --corner $$corner --out build/isf/$$corner | tee build/isf.$$corner.log; \
+	done; \
+	$(SIM) isf --corner typical --schematic --out build/isf/schematic | tee build/isf.schematic.log
+	$(PYTHON) -m benches.isf_record doc/isf_record.toml --startup build/isf/startup $(ISF_RUNS)
 
 # ----------------------------------------------------------------------------
 # Real-number model: parameters at each corner, then the band sweeps

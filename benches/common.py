@@ -110,28 +110,34 @@ class Run:
             text = text.replace(old, new)
         return text
 
-    def simulate(self, name, body, outputs=(), replace=None, kind=None):
+    def simulate(self, name, body, outputs=(), replace=None, kind=None, folder=None):
+        """Run one deck; folder, below the run's own, gives a parallel run a place of its own."""
+        where, shown = self.dir, f"{folder}/{name}" if folder else name
+        if folder:
+            where = self.dir / folder
+            where.mkdir(parents=True, exist_ok=True)
+            (where / ".spiceinit").write_text((self.dir / ".spiceinit").read_text())
         deck = "\n".join([f"* {name}", self.header, self.cells(replace, kind), OPTIONS, body,
                           ".end", ""])
-        (self.dir / f"{name}.sp").write_text(deck)
+        (where / f"{name}.sp").write_text(deck)
         for output in outputs:
-            (self.dir / output).unlink(missing_ok=True)
-        with open(self.dir / f"{name}.log", "w") as handle:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir,
+            (where / output).unlink(missing_ok=True)
+        with open(where / f"{name}.log", "w") as handle:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where,
                                     stdout=handle, stderr=subprocess.STDOUT)
-        text = (self.dir / f"{name}.log").read_text(errors="replace")
+        text = (where / f"{name}.log").read_text(errors="replace")
         if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode} in {name}; see {name}.log")
+            raise BenchError(f"ngspice exited {result.returncode} in {shown}; see {shown}.log")
         # A control line on a missing vector fails without stopping ngspice,
         # and a measure after it would read the previous vector.
         for fatal in ("Timestep too small", "simulation aborted", "Transient op failed",
                       "no such vector", "fatal error", "unknown subckt",
                       "is not available or has zero length", "invalid"):
             if fatal.lower() in text.lower():
-                raise BenchError(f"{name}: ngspice says '{fatal}'; see {name}.log")
+                raise BenchError(f"{shown}: ngspice says '{fatal}'; see {shown}.log")
         for output in outputs:
-            if not (self.dir / output).exists():
-                raise BenchError(f"{name} wrote no {output}; see {name}.log")
+            if not (where / output).exists():
+                raise BenchError(f"{shown} wrote no {output}; see {shown}.log")
         return text
 
     def waveform(self, name, vectors, until):

@@ -21,7 +21,7 @@ def kelvin():
     return float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
 
 
-def tank_response(run, code):
+def tank_response(run, code, replace=None, folder=None):
     """Differential impedance of the I tank with the core off: loaded Q and Rp."""
     body = fixture(run, code, 0.6, 0, 0) + "\niac in ip dc 0 ac 1"
     control = "\n".join([
@@ -36,8 +36,8 @@ def tank_response(run, code):
         "wrdata tank.txt zdiff",
         ".endc",
     ])
-    run.simulate("tank", body + "\n" + control, ["tank.txt"])
-    table = np.loadtxt(run.dir / "tank.txt", skiprows=1)
+    run.simulate("tank", body + "\n" + control, ["tank.txt"], replace=replace, folder=folder)
+    table = np.loadtxt(run.dir / (folder or "") / "tank.txt", skiprows=1)
     frequency, impedance = table[:, 0], table[:, 1]
     peak = int(np.argmax(impedance))
     if peak in (0, len(impedance) - 1):

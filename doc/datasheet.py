@@ -320,6 +320,43 @@ def open_run(folder, config_path=None):
     return Run(folder, report, read_values(folder / "spec/values.csv"), config)
 
 
+ISF_GROUPS = ("tank loss", "cross-coupled pairs", "coupling pairs", "lag network", "tails",
+              "band bank", "mixer loads", "squarers")
+ISF_RUNS = [(corner, "extracted") for corner in CORNERS] + [("typical", "schematic")]
+
+
+def read_isf(path):
+    """The ISF record that make isf writes: {(corner, netlist): run}, and the record's header."""
+    try:
+        record = tomllib.loads(read_text(path, "ISF record"))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{shown(path)} is not valid TOML: {error}") from None
+    for key in ("commit", "startup_cpu_s"):
+        if key not in record:
+            raise DatasheetError(f"{shown(path)} has no {key}")
+    runs = {}
+    for entry in record.get("run", []):
+        key = (entry.get("corner"), entry.get("netlist"))
+        if key in runs:
+            raise DatasheetError(f"{shown(path)} holds two runs of {key[0]} on the {key[1]} netlist")
+        figures = entry.get("figures", {})
+        for name, value in figures.items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DatasheetError(f"{shown(path)}: {key[0]} {name} is not a figure: {value!r}")
+        runs[key] = entry
+    missing = [f"{corner} ({netlist})" for corner, netlist in ISF_RUNS if (corner, netlist) not in runs]
+    if missing:
+        raise DatasheetError(f"{shown(path)} has no ISF run at {', '.join(missing)}")
+    return record, runs
+
+
+def isf_figure(entry, name, path):
+    figures = entry["figures"]
+    if name not in figures:
+        raise DatasheetError(f"{shown(path)}: the {entry['corner']} run has no figure {name}")
+    return figures[name]
+
+
 def read_pending(path):
     """{key: reason}, read as signoff reads its list of open items."""
     pending = {}
@@ -837,6 +874,8 @@ class Inputs:
     pending: dict
     pending_path: Path
     layout: Path
+    isf: tuple = None
+    isf_path: Path = None
 
 
 def tuning_points(run):
@@ -1130,23 +1169,93 @@ def section_noise(inputs):
     figures = read_figures(path)
     row = row_named(macro.config, "phase_noise")
     estimate = need(figures, "pn_100k_dbc_hz", path)
-    line = [number(need(figures, "band_code", path)), number(need(figures, "tank_q", path), 3),
-            f"{number(need(figures, 'rp_diff_ohm', path))} ohm",
-            number(need(figures, "noise_factor", path), 3), f"{number(estimate)} dBc/Hz",
-            f"{row.limit} (stretch)"]
+    record, runs = inputs.isf
+    where = shown(inputs.isf_path)
+    read = lambda key, name: isf_figure(runs[key], name, where)
+    typical = ("typical", "extracted")
+
+    def run_label(key):
+        entry = runs[key]
+        return f"make isf, folder {entry['folder']}, {entry['finished']}"
+
+    compared = [["Specification's (.noise and Leeson)", "typical", "extracted",
+                 f"{number(estimate)} dBc/Hz", number(need(figures, "noise_factor", path), 3),
+                 "not computed", f"noise bench of {macro.label}"]]
+    for key in ISF_RUNS:
+        compared.append(["Large-signal (ISF)", key[0], key[1],
+                         f"{number(read(key, 'pn_100k_dbc_hz'))} dBc/Hz",
+                         number(read(key, "noise_factor"), 3),
+                         f"{number(read(key, 'fom_db'))} dB", run_label(key)])
+
+    level = read(typical, "pn_100k_dbc_hz")
+    breakdown = []
+    for group in ISF_GROUPS:
+        share = read(typical, "share_" + group.replace(" ", "_").replace("-", "_") + "_pct")
+        alone = f"{number(level + 10 * math.log10(share / 100))} dBc/Hz" if share > 0 else "none"
+        breakdown.append([group, f"{number(share, 3)}%", alone])
+
+    def verdict(value, limit):
+        return "met" if abs(value) <= limit else "missed"
+
+    plain_error = read(typical, "plain_error_db")
+    stage_error = read(typical, "stage_error_db")
+    spread = read(typical, "linear_spread_pct")
+    windows = read(typical, "pn_window_a_dbc_hz") - level
+    checks = [
+        ["One stage, varactors as cap_cmim, tank loss against Leeson with F = 1",
+         f"{number(read(typical, 'plain_tank_dbc_hz'))} against "
+         f"{number(read(typical, 'plain_leeson_dbc_hz'))} dBc/Hz ({plain_error:+.2f} dB)",
+         "within 1 dB", verdict(plain_error, 1.0)],
+        ["One stage with its varactors, the same comparison",
+         f"{number(read(typical, 'stage_tank_dbc_hz'))} against "
+         f"{number(read(typical, 'stage_leeson_dbc_hz'))} dBc/Hz ({stage_error:+.2f} dB)",
+         "within 1 dB", verdict(stage_error, 1.0)],
+        ["Phase step at half and double the charge, sharpest phase of ip",
+         f"{number(spread, 3)}% apart", "within 3%", verdict(spread, 3.0)],
+        ["Step read 15 to 25 and 25 to 35 cycles after each injection",
+         f"{number(level + windows)} and {number(level)} dBc/Hz", "within 0.1 dB",
+         verdict(windows, 0.1)],
+    ]
+    left_out = [
+        ["Flicker noise, from PSP's density at 1 Hz",
+         f"{number(read(typical, 'flicker_100k_dbc_hz'))} dBc/Hz at 100 kHz",
+         f"1/f^3 region below about {number(read(typical, 'flicker_corner_khz'), 3)} kHz"],
+        ["Induced gate noise, without its correlation",
+         f"{number(read(typical, 'gate_noise_100k_dbc_hz'))} dBc/Hz at 100 kHz", "left out of the total"],
+    ]
+    cpu = ", ".join(f"{key[0]} {key[1]} {number(runs[key]['figures']['cpu_s'])} s "
+                    f"({number(runs[key]['units'], 3)} units)" for key in ISF_RUNS)
     return "\n".join([
-        heading("4.4 Phase noise, estimate", "-"),
-        "ngspice has no periodic noise analysis, so the phase noise is an estimate. A .noise "
-        "analysis gives the noise current of the running core at the tank's resonance, which "
-        "sets the noise factor against the tank's own loss. Leeson's formula with the loaded Q "
-        "of the tank's AC response then gives the phase noise at 100 kHz offset. The "
-        f"estimate at typical, from the noise bench of {macro.label} on the extracted core, "
-        "is listed below.",
+        heading("4.4 Phase noise, estimates", "-"),
+        "ngspice has no periodic noise analysis, so the phase noise is given as two estimates. "
+        "The specification's estimate takes the noise current of the core at its DC operating "
+        "point from a .noise analysis at the tank's resonance, which sets the noise factor against "
+        "the tank's own loss, and Leeson's formula with the loaded Q of the tank's AC response then "
+        "gives the phase noise at 100 kHz. The stretch row is judged on this estimate. The "
+        "large-signal estimate takes the impulse sensitivity function (ISF) of every node that a "
+        "noise source touches from charge injections into the settled oscillation, and sums each "
+        "MOS channel's noise density over the cycle and each resistor's 4kT/R, weighted by the "
+        "squared ISF difference across the source (Hajimiri and Lee, A general theory of phase "
+        "noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998). Its noise "
+        "factor is the total over the tank's whole loss alone, and its FoM uses the core's "
+        "supply power in the same run. Both are listed below.",
         "",
-        list_table(["Band code", "Loaded Q", "Tank Rp, differential", "Noise factor",
-                    "Phase noise at 100 kHz, estimate", "Limit"], [line]),
-        "The stretch row gates nothing.",
+        list_table(["Estimate", "Corner", "Netlist", "Phase noise at 100 kHz", "Noise factor",
+                    "FoM", "Run"], compared),
+        f"The limit of the stretch row is {row.limit}, and it gates nothing. The ISF runs are "
+        f"recorded in {where} (commit {record['commit']}), and took {cpu}, in units of the "
+        f"typical start-up run of the same make isf ({number(record['startup_cpu_s'])} s).",
         "",
+        "The large-signal estimate at typical on the extracted core is broken down below. Each "
+        "group's figure is the phase noise that it would give alone.",
+        "",
+        list_table(["Group", "Share", "Alone at 100 kHz"], breakdown),
+        "The checks of the method in the same run are listed below.",
+        "",
+        list_table(["Check", "Figure", "Limit", "Result"], checks),
+        "The white-noise total leaves out the parts below, each estimated in the same run.",
+        "",
+        list_table(["Left out", "Estimate", "Note"], left_out),
     ])
 
 
@@ -1307,7 +1416,8 @@ def read_inputs(args):
     if not layout.is_file():
         raise DatasheetError(f"no layout picture {shown(layout)}")
     return Inputs(macro, core, read_sweep(sweep_path), sweep_path, parameters, parameter_folder,
-                  read_pending(args.pending), Path(args.pending), layout)
+                  read_pending(args.pending), Path(args.pending), layout, read_isf(args.isf),
+                  Path(args.isf))
 
 
 def build(args):
@@ -1356,6 +1466,7 @@ def main(argv=None):
     parser.add_argument("--params", default=ROOT / "model/params", help="folder of CORNER.txt")
     parser.add_argument("--pending", default=ROOT / "signoff/pending")
     parser.add_argument("--layout", default=ROOT / "doc/qvco_core_layout.png")
+    parser.add_argument("--isf", default=ROOT / "doc/isf_record.toml", help="record of make isf")
     parser.add_argument("--out", default=ROOT / "doc", help="folder for datasheet.rst and its plots")
     args = parser.parse_args(argv)
     try:
