@@ -333,6 +333,10 @@ def variant(run):
         places[node] = (rep, quarters)
     for node in nodes:
         places[node] = places[twin(node)]
+    # The drawn core is not exactly symmetric, and the tank nodes carry the largest
+    # terms, so each tank node gets injections of its own.
+    for node in TANK:
+        places[node] = (node, 0)
     injected = {}
     for node, (rep, _) in places.items():
         injected.setdefault(rep, []).append(node)
@@ -720,6 +724,14 @@ def report(result, plain, stage, temperature):
     log(f"isf: induced gate noise {gate_level:.2f} dBc/Hz at 100 kHz, without its correlation "
         "to the channel noise")
 
+    fits = result["fits"]
+    mapped = {"qp": 0.25, "in": 0.5, "qn": 0.75}
+    grid = np.linspace(0, 1, 256, endpoint=False)
+    symmetry = max(abs(np.mean(fits[node](grid) ** 2) / np.mean(fits["ip"].shifted(quarter)(grid) ** 2) - 1)
+                   for node, quarter in mapped.items())
+    log(f"isf: the tank nodes' mean square sensitivities lie within {100 * symmetry:.1f}% of "
+        "ip's shifted by their quarter cycles; the other nodes share theirs by that map")
+
     factor = total / result["whole_tank"]
     q_max = result["caps"]["ip"] * figures.amplitude(result["cycle"]["cycle"]["v(ip)"])
     rms = result["fits"]["ip"].rms() * q_max
@@ -760,6 +772,7 @@ def report(result, plain, stage, temperature):
     figure("isf_rms_ip", rms)
     figure("fom_db", fom)
     figure("linear_spread_pct", 100 * spread)
+    figure("tank_symmetry_pct", 100 * symmetry)
     figure("flicker_100k_dbc_hz", flicker_level)
     figure("flicker_corner_khz", corner / 1e3)
     figure("gate_noise_100k_dbc_hz", gate_level)
