@@ -1169,8 +1169,15 @@ def section_noise(inputs):
     figures = read_figures(path)
     row = row_named(macro.config, "phase_noise")
     estimate = need(figures, "pn_100k_dbc_hz", path)
-    record, runs = inputs.isf
-    where = shown(inputs.isf_path)
+    compared = [["Specification's (.noise and Leeson)", "typical", "extracted",
+                 f"{number(estimate)} dBc/Hz", number(need(figures, "noise_factor", path), 3),
+                 "not computed", f"noise bench of {macro.label}"]]
+    return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit)
+
+
+def isf_tables(isf, where, compared, limit):
+    """Section 4.4 from the ISF record, after the specification's estimate in compared."""
+    record, runs = isf
     read = lambda key, name: isf_figure(runs[key], name, where)
     typical = ("typical", "extracted")
 
@@ -1178,9 +1185,7 @@ def section_noise(inputs):
         entry = runs[key]
         return f"make isf, folder {entry['folder']}, {entry['finished']}"
 
-    compared = [["Specification's (.noise and Leeson)", "typical", "extracted",
-                 f"{number(estimate)} dBc/Hz", number(need(figures, "noise_factor", path), 3),
-                 "not computed", f"noise bench of {macro.label}"]]
+    compared = list(compared)
     for key in ISF_RUNS:
         compared.append(["Large-signal (ISF)", key[0], key[1],
                          f"{number(read(key, 'pn_100k_dbc_hz'))} dBc/Hz",
@@ -1212,6 +1217,9 @@ def section_noise(inputs):
          "within 1 dB", verdict(stage_error, 1.0)],
         ["Phase step at half and double the charge, sharpest phase of ip",
          f"{number(spread, 3)}% apart", "within 3%", verdict(spread, 3.0)],
+        ["Tank nodes' mean square ISF against ip's, a quarter cycle apart each",
+         f"within {number(read(typical, 'tank_symmetry_pct'), 3)}%",
+         "none, the other nodes share by the I to Q map", "recorded"],
         ["Step read 15 to 25 and 25 to 35 cycles after each injection",
          f"{number(level + windows)} and {number(level)} dBc/Hz", "within 0.1 dB",
          verdict(windows, 0.1)],
@@ -1242,7 +1250,7 @@ def section_noise(inputs):
         "",
         list_table(["Estimate", "Corner", "Netlist", "Phase noise at 100 kHz", "Noise factor",
                     "FoM", "Run"], compared),
-        f"The limit of the stretch row is {row.limit}, and it gates nothing. The ISF runs are "
+        f"The limit of the stretch row is {limit}, and it gates nothing. The ISF runs are "
         f"recorded in {where} (commit {record['commit']}), and took {cpu}, in units of the "
         f"typical start-up run of the same make isf ({number(record['startup_cpu_s'])} s).",
         "",

@@ -151,3 +151,54 @@ def test_ratings_without_a_tuning_figure_fail(run, tmp_path):
                               if not line.startswith("sign_kept_to_v")) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="sign_kept_to_v"):
         ratings(datasheet.open_run(tmp_path / "run", CASES / "datasheet.toml"))
+
+
+# ----------------------------------------------------------------------------
+# Phase-noise estimates
+# ----------------------------------------------------------------------------
+
+def isf_text(path):
+    compared = [["Specification's (.noise and Leeson)", "typical", "extracted", "-101.4 dBc/Hz",
+                 "43", "not computed", "noise bench"]]
+    return datasheet.isf_tables(datasheet.read_isf(path), "record", compared, "at most -110 dBc/Hz")
+
+
+def test_isf_tables_give_every_run_and_the_breakdown():
+    text = isf_text(CASES / "isf_record.toml")
+    for level in ("-113 dBc/Hz", "-112 dBc/Hz", "-114 dBc/Hz", "-111.5 dBc/Hz", "-101.4 dBc/Hz"):
+        assert level in text
+    # the group alone is the total less its share: 26% of -113 dBc/Hz
+    assert "-118.9 dBc/Hz" in text
+    assert "+0.20 dB" in text and "+1.30 dB" in text
+
+
+def test_isf_check_beyond_its_limit_reads_missed(tmp_path):
+    text = (CASES / "isf_record.toml").read_text().replace("linear_spread_pct = 0.25",
+                                                           "linear_spread_pct = 4.5")
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    lines = isf_text(path).splitlines()
+    row = lines.index("   * - Phase step at half and double the charge, sharpest phase of ip")
+    assert lines[row + 3] == "     - missed"
+
+
+def test_isf_record_without_a_corner_fails(tmp_path):
+    text = (CASES / "isf_record.toml").read_text()
+    head, _, rest = text.partition('[[run]]\ncorner = "fast_hot"')
+    path = tmp_path / "record.toml"
+    path.write_text(head + '[[run]]\ncorner = "slow_hot"' + rest)
+    with pytest.raises(datasheet.DatasheetError, match="fast_hot"):
+        datasheet.read_isf(path)
+
+
+def test_isf_record_with_a_garbled_figure_fails(tmp_path):
+    text = (CASES / "isf_record.toml").read_text().replace("fom_db = -187.5", 'fom_db = "x"', 1)
+    path = tmp_path / "record.toml"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="fom_db"):
+        datasheet.read_isf(path)
+
+
+def test_missing_isf_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="ISF record"):
+        datasheet.read_isf(tmp_path / "none.toml")
