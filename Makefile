@@ -79,6 +79,7 @@ varactor:
 # Large-signal phase noise at each locked corner on the extracted core and at
 # typical on the schematic, with a typical start-up run as the CPU unit
 ISF_RUNS := $(addprefix extracted:build/isf/,$(CORNERS)) schematic:build/isf/schematic
+ISF_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || echo ' with uncommitted changes')
 isf: extracted
 	@mkdir -p build; set -eo pipefail; \
 	$(SIM) startup --corner typical --samples 0 --out build/isf/startup | tee build/isf.startup.log; \
@@ -86,7 +87,8 @@ isf: extracted
 	    $(SIM) isf --corner $$corner --out build/isf/$$corner | tee build/isf.$$corner.log; \
 	done; \
 	$(SIM) isf --corner typical --schematic --out build/isf/schematic | tee build/isf.schematic.log
-	$(PYTHON) -m benches.isf_record doc/isf_record.toml --startup build/isf/startup $(ISF_RUNS)
+	$(PYTHON) -m benches.isf_record doc/isf_record.toml --startup build/isf/startup \
+	    --commit "$(ISF_COMMIT)" $(ISF_RUNS)
 
 # ----------------------------------------------------------------------------
 # Real-number model: parameters at each corner, then the band sweeps
