@@ -77,16 +77,19 @@ varactor:
 	$(SIM) varactor --out build/varactor | tee build/varactor.log
 
 # Large-signal phase noise at each locked corner on the extracted core and at
-# typical on the schematic, with a typical start-up run as the CPU unit
+# typical on the schematic. The typical start-up run, the CPU unit, runs beside
+# the first corner so that it shares a loaded machine as it does in CI.
 ISF_RUNS := $(addprefix extracted:build/isf/,$(CORNERS)) schematic:build/isf/schematic
 ISF_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- || echo ' with uncommitted changes')
 isf: extracted
 	@mkdir -p build; set -eo pipefail; \
-	$(SIM) startup --corner typical --samples 0 --out build/isf/startup | tee build/isf.startup.log; \
+	$(SIM) startup --corner typical --samples 0 --out build/isf/startup > build/isf.startup.log 2>&1 & \
+	unit=$$!; \
 	for corner in $(CORNERS); do \
 	    $(SIM) isf --corner $$corner --out build/isf/$$corner | tee build/isf.$$corner.log; \
 	done; \
-	$(SIM) isf --corner typical --schematic --out build/isf/schematic | tee build/isf.schematic.log
+	$(SIM) isf --corner typical --schematic --out build/isf/schematic | tee build/isf.schematic.log; \
+	wait $$unit
 	$(PYTHON) -m benches.isf_record doc/isf_record.toml --startup build/isf/startup \
 	    --commit "$(ISF_COMMIT)" $(ISF_RUNS)
 

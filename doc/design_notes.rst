@@ -796,6 +796,55 @@ bench before this work (one sequence at 5 MHz, a 100 ps cap and trtol 1) read
 63, so the shortened bench no longer shows that defect. The case is listed in
 ``signoff/pending`` (``dead_count_sensitivity``).
 
+3.42 Plain stage above Leeson's formula
+--------------------------------------
+
+The ``isf`` bench's first check of the method ran the I stage alone, with the
+Q pair and every coupling device left out, and compared its tank loss through
+the measured ISF with Leeson's formula with F = 1. At typical on the extracted
+core it read -115.93 dBc/Hz against -117.25 dBc/Hz, 1.32 dB above
+(``build/dev/isf_smoke16``). The stage's ISF at ip is not the pure sensitivity
+of a linear tank: beside the part in phase with the voltage's slope it holds a
+part 0.66 times as large in phase with the voltage itself, so a charge that
+raises the swing also retards the phase. That is amplitude-to-phase conversion
+by the varactors, whose mean capacitance moves with the swing. With a 13 um
+cap_cmim in place of each node's varactors the quadrature part fell to 0.29 and
+the same comparison read -117.29 against -117.48 dBc/Hz, 0.18 dB apart
+(``build/dev/plain_linear``). The bench uses 10 um, which puts the stage near
+the core's frequency. The check of the method now runs that linear-tank
+stage, whose answer Leeson's formula gives, and the stage with its varactors
+is run and printed beside it. Its 1.3 dB excess is the AM-to-PM part of the
+design's own estimate, and it is listed in ``signoff/pending``
+(``isf_stage_varactors``), because the stage with its varactors does not meet
+the 1 dB agreement.
+
+3.43 Deck numbers to six digits
+-------------------------------
+
+The first full ``isf`` run stopped on reading its reference record, "truncated
+at 1.57665e-06 s, the run ends at 1.57665e-06 s". The deck's stop and the
+injection times were written with Python's ``g`` format, six significant
+digits, so the run stopped short of the time that the bench expected, and an
+injection near 1 us sat up to 5 ps from the time that its phase was computed
+for, about 0.7 degrees. The stop now sits on a 0.1 ns grid, and the injection
+times are rounded to 1 ps and written with twelve digits.
+
+3.44 Tank nodes off their images on the drawn core
+---------------------------------------------------
+
+The first full ``isf`` run injected at ip alone and gave in, qp and qn ip's
+sensitivity half, a quarter and three quarters of a cycle later. One run each
+at qp and in with the same schedule, charge and reference checked that map.
+On the schematic the measured mean square ISFs lay 0.3% from the mapped ones
+(``build/dev/sym_sch``), but on the extracted core qp read 9.4% and in 10.5%
+below ip's images, with the same shape (``build/dev/sym_ext``). The drawn
+core's tank nodes carry equal wiring within 5 fF, but its coupling gates do
+not (gqp 18.0, gqn 16.5, gin 18.3 and gip 16.5 fF of wiring), so the two
+halves of each stage see lags that differ by about a degree and a half. Each
+tank node now gets injections of its own, and the bench prints how far the
+four lie from the map. The other nodes still share by the map, and their
+terms carry an error of that order, stated with the results (section 6.3).
+
 4. Corners, mismatch and crossings
 ==================================
 
@@ -1256,3 +1305,85 @@ the worst slacks were 12.04 ns setup and 0.39 ns hold at the slow corner and
 13.08 ns setup and 0.13 ns hold at the fast corner (``signoff sim
 signoff/akavco.toml flow``, about 65 CPU seconds). The slacks are timed on
 the flow's one nominal extraction at each corner's Liberty.
+
+6. Phase noise by the impulse sensitivity function
+==================================================
+
+6.1 Method
+----------
+
+The ``isf`` bench (``make isf``) gives a large-signal estimate of the phase
+noise beside the specification's, after Hajimiri and Lee (A general theory of
+phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits,
+1998). It runs the core fixture, with its squarers and the tanks' mixer loads,
+at the band code nearest 403 MHz at vtune 0.6 V, chosen by the short runs as
+in the ``noise`` bench. The core starts from the running kick and is taken as
+settled 150 ns later.
+
+The noise sources are read from the netlist that signoff hands the bench. Each
+MOS channel is a current between drain and source with PSP's own density
+``sid``, each rppd a current of 4kT over its ``r_ac``, and each plain resistor
+of the mixer loads 4kT/R. The inductors' series resistance is the tank's own
+loss, and the varactors (source and drain on ``vtune``), dummy devices, the
+extraction's 1e15 ohm ties of floating nets and the bench's drivers carry no
+counted source. A run to 158 ns saves every node voltage, ``sid``, ``sfl`` and
+``sig`` of every MOS and ``r_ac`` of every rppd, and its last two cycles are
+the settled cycle over which every density is taken. Each node's capacitance
+comes from two AC points at 4 and 8 GHz at the core's operating point, which
+cancel the inductors' susceptance.
+
+Every node where a counted source connects gets a run of its own. A current
+source there delivers 16 pulses of 30 ps with 5 ps edges, each holding 1% of
+the node's charge swing (its capacitance times its swing over the settled
+cycle, or 50 mV where it moves less), one every 36 cycles, at phases a
+sixteenth of a cycle apart. A reference run has the same source with no
+current and so the same breakpoints and time points, and the bench stops
+unless the two records agree to 1e-9 rad before the first pulse. The edges of
+the I and Q differential voltages, rising and falling, each from a cubic
+through four points, are paired one by one. A slot's phase step is the mean
+lead from 25 to 35 cycles after its pulse less that of the slot before, and
+the total read instead from 15 to 25 cycles must agree within 0.1 dB. The 16
+steps over the charge give each node's ISF as a Fourier series up to the
+seventh harmonic.
+
+The I to Q map (ip to qp to in to qn, with the stage's own nodes, the bank's
+switch nodes, the tank loads and the squarers alike) takes the circuit onto
+itself a quarter cycle later, so a node's images share its sensitivity with
+quarter-cycle shifts. The bench checks that the map takes every counted
+source onto a source of the same group and kind. The tank nodes are injected
+each (section 3.44). A mixer load's four switch nodes share one sensitivity,
+because its two switches are one circuit and each switch's drain and source
+see the same 1 kohm. Nodes that the map holds fixed (enable, band and bias
+nodes) are injected each. At typical on the extracted core that leaves 36
+nodes.
+
+The phase noise at 100 kHz is the sum over sources of the cycle mean of the
+squared ISF difference across the source times its density, over
+2 (2 pi df)^2, with the ISF in radians per coulomb so that the normalising
+charge cancels. The tank's own loss is 4kT/Rp from the core-off AC run less
+the counted sources' noise current at the I tank in a core-off ``.noise`` run
+at the tank's peak (the MOS channel terms and each resistor whole). What is
+left, the inductors, the varactors' and pairs' gate resistance and the
+junctions, stands as a current across each tank with the tank nodes' ISF
+difference. The noise factor is the total over the whole 4kT/Rp through the
+same tank ISF, and the ISF's rms at ``ip`` is normalised by the charge swing
+of ``ip``. The FoM takes the supply power from the ``vdd`` source's mean
+current over the settled cycle. The runs fan out on ``ISF_WORKERS`` threads,
+by default every core, each in its own folder with one ngspice thread.
+
+6.2 Checks of the method
+------------------------
+
+One stage alone, with the Q pair and every coupling device left out and a
+10 um cap_cmim in place of each node's varactors, is a plain LC oscillator
+whose tank loss must give Leeson's figure with F = 1 within 1 dB. The same
+stage with its varactors is run beside it, and the bench prints both (section
+3.42). The phase step at the sharpest phase of ``ip`` is read again at half
+and double the charge in runs with the same schedule, and the two must agree
+within 3%. A run with the charge at ``si`` reversed at typical gave steps
+within 1% rms of the bench's with their sign changed, so even the smallest
+steps stand well above the solver's noise (``build/dev/si_neg``). The
+measurement code has short tests on synthetic sines with known steps of both
+signs, a truncated, missing or unpaired record, a known Fourier series and an
+ideal tank whose sum must give Leeson's figure within 0.01 dB
+(``tests/test_isf.py``).
