@@ -226,7 +226,7 @@ def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False, kind=No
     return "\n".join(lines)
 
 
-def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50p"):
+def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50p", digits=9):
     """Transient that writes the vectors in written to wrfile, then runs extra lines."""
     return "\n".join([
         f".tran {step} {stop:g} 0 {maxstep}",
@@ -234,7 +234,7 @@ def transient(stop, written, wrfile, saved=(), extra=(), step="20p", maxstep="50
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=9",
+        f"option numdgt={digits}",
         "save " + " ".join(sorted(set(written) | set(saved))),
         "run",
         f"wrdata {wrfile} " + " ".join(written),

@@ -15,7 +15,7 @@ from measure import figures, isf
 from measure.waveform import WaveformError
 
 from . import netlist
-from .common import NODES, BenchError, figure, fixture, log, main, nearest_band
+from .common import NODES, BenchError, figure, fixture, log, main, nearest_band, transient
 from .noise import BOLTZMANN, kelvin, tank_response
 
 OFFSET = 100e3
@@ -244,19 +244,9 @@ def running(run, code):
     return fixture(run, code, VTUNE, run.vdd, 0, running=True)
 
 
-def tran(stop, written, wrfile, saved=(), step=STEP_CAP):
-    return "\n".join([
-        f".tran 20p {stop:g} 0 {step}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "save " + " ".join(sorted(set(written) | set(saved))),
-        "run",
-        f"wrdata {wrfile} " + " ".join(written),
-        ".endc",
-    ])
+def tran(stop, written, wrfile):
+    # twelve digits keep a sub-picosecond edge shift visible in the records
+    return transient(stop, written, wrfile, maxstep=STEP_CAP, digits=12)
 
 
 def voltage(node):
@@ -552,6 +542,12 @@ def contributions(var, fits, cycle, kelvin_value, tank_density):
         fit = sensitivity(var, fits, node)
         return fit(phase) if fit else np.zeros_like(time)
 
+    # A gate on a pin that the bench drives carries no counted source, so it has
+    # no ISF of its own, and its induced noise is left out with the drivers.
+    def gate_of(source):
+        node = source.device.nodes["g"]
+        return at(node) if node in var.places or node in AC_GROUND else None
+
     totals = {group: 0.0 for group in GROUPS}
     flicker = {group: 0.0 for group in GROUPS}
     gate = 0.0
@@ -562,7 +558,9 @@ def contributions(var, fits, cycle, kelvin_value, tank_density):
             density = vector(source, "sid")
             flicker[source.group] += isf.time_mean(time, difference * np.sqrt(vector(source, "sfl"))) ** 2
             scale = (1.0 / (cycle["period"] * 1e3)) ** 2
-            gate += isf.time_mean(time, at(source.device.nodes["g"]) ** 2 * vector(source, "sig") * scale)
+            sensitive = gate_of(source)
+            if sensitive is not None:
+                gate += isf.time_mean(time, sensitive ** 2 * vector(source, "sig") * scale)
         elif source.kind == "rppd":
             density = 4 * BOLTZMANN * kelvin_value / vector(source, "r_ac")
         else:
@@ -640,6 +638,14 @@ def measure_variant(run, pool, code, var, temperature, first_nodes=("ip",), line
             read[scale] = one[-1, sharpest] / (scale * charges[rep0])
         spread = abs(read[LINEAR_SCALES[0]] - read[LINEAR_SCALES[1]]) / abs(steps_by_node[rep0][-1, sharpest])
         checks["linear"] = (sharpest, phases[sharpest], read, steps_by_node[rep0][-1, sharpest], spread)
+
+    with open(run.dir / var.name / "steps.txt", "w") as handle:
+        handle.write("# node charge_C window phase-by-phase steps in rad per C\n")
+        handle.write("phases " + " ".join(f"{value:.6f}" for value in phases) + "\n")
+        for rep, values in steps_by_node.items():
+            for number, (first, last) in enumerate(WINDOWS):
+                handle.write(f"{rep} {charges[rep]:.6g} {first}-{last} " +
+                             " ".join(f"{value:.6g}" for value in values[number]) + "\n")
 
     kelvin_value = temperature
     noise = offnoise.result()
