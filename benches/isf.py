@@ -12,7 +12,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import figures, isf
-from measure.waveform import WaveformError
 
 from . import netlist
 from .common import NODES, BenchError, figure, fixture, log, main, nearest_band, transient
@@ -25,13 +24,13 @@ VTUNE = 0.6
 # sixteenth of a cycle later in its slot than the one before.
 PHASES = 16
 SETTLE = 150e-9
-SLOT_CYCLES = 36
+SLOT_CYCLES = 46
 STEP_CAP = "50p"
 
 # Windows, in cycles after an injection; the first ends the ringing check
 # and the second gives the step. The reference window for each step is the
 # second window of the slot before.
-WINDOWS = ((15, 25), (25, 35))
+WINDOWS = ((25, 35), (35, 45))
 WINDOW_DB = 0.1
 
 # Charge: a share of the node's charge swing, from its capacitance at the
@@ -453,7 +452,7 @@ def settled_cycle(run, code, var, folder):
             "densities": densities, "edge": float(late[-1])}
 
 
-def schedule(cycle, scales=None):
+def schedule(cycle):
     """Injection times: slot s at its own sixteenth of a cycle, plus a half sixteenth."""
     period, edge = cycle["period"], cycle["edge"]
     times = []
@@ -774,6 +773,9 @@ def report(result, plain, stage, temperature):
     figure("supply_ma", result["supply"] * 1e3)
     figure("pn_100k_dbc_hz", level)
     figure("pn_window_a_dbc_hz", levels[0])
+    figure("window_a_from_cycles", WINDOWS[0][0])
+    figure("window_b_from_cycles", WINDOWS[1][0])
+    figure("window_cycles", WINDOWS[1][1] - WINDOWS[1][0])
     figure("noise_factor", factor)
     figure("isf_rms_ip", rms)
     figure("fom_db", fom)

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Every figure the datasheet takes from a run
 NEEDED = ("band_code", "f_mhz", "tank_q", "rp_diff_ohm", "swing_v", "supply_ma", "pn_100k_dbc_hz",
-          "pn_window_a_dbc_hz", "noise_factor", "isf_rms_ip", "fom_db", "linear_spread_pct",
+          "pn_window_a_dbc_hz", "window_a_from_cycles", "window_b_from_cycles", "window_cycles",
+          "noise_factor", "isf_rms_ip", "fom_db", "linear_spread_pct",
           "plain_tank_dbc_hz", "plain_leeson_dbc_hz", "plain_error_db", "stage_tank_dbc_hz",
           "stage_leeson_dbc_hz", "stage_error_db", "flicker_100k_dbc_hz", "flicker_corner_khz",
           "gate_noise_100k_dbc_hz", "tank_symmetry_pct", "nodes", "cpu_s")

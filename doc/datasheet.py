@@ -1199,6 +1199,9 @@ def isf_tables(isf, where, compared, limit):
         alone = f"{number(level + 10 * math.log10(share / 100))} dBc/Hz" if share > 0 else "none"
         breakdown.append([group, f"{number(share, 3)}%", alone])
 
+    def window(start):
+        return f"{start:.0f} to {start + read(typical, 'window_cycles'):.0f}"
+
     def verdict(value, limit):
         return "met" if abs(value) <= limit else "missed"
 
@@ -1220,7 +1223,8 @@ def isf_tables(isf, where, compared, limit):
         ["Tank nodes' mean square ISF against ip's, a quarter cycle apart each",
          f"within {number(read(typical, 'tank_symmetry_pct'), 3)}%",
          "none, the other nodes share by the I to Q map", "recorded"],
-        ["Step read 15 to 25 and 25 to 35 cycles after each injection",
+        [f"Step read {window(read(typical, 'window_a_from_cycles'))} and "
+         f"{window(read(typical, 'window_b_from_cycles'))} cycles after each injection",
          f"{number(level + windows)} and {number(level)} dBc/Hz", "within 0.1 dB",
          verdict(windows, 0.1)],
     ]

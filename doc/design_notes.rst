@@ -1387,3 +1387,33 @@ measurement code has short tests on synthetic sines with known steps of both
 signs, a truncated, missing or unpaired record, a known Fourier series and an
 ideal tank whose sum must give Leeson's figure within 0.01 dB
 (``tests/test_isf.py``).
+
+6.4 What the estimate leaves out
+--------------------------------
+
+The total is the white noise at 100 kHz. The parts below are left out of it,
+each with the estimate that could be made.
+
+- Flicker noise. The bench sums PSP's flicker density at 1 Hz (``sfl``) over
+  the same cycle, weighted by the cycle mean of each channel's ISF difference
+  times the density's root, since only the mean of the effective ISF turns
+  noise near DC into phase. At typical on the extracted core this gives
+  -116.9 dBc/Hz at 100 kHz, 81.5% of it from the coupling pairs and 17.8% from
+  the cross-coupled pairs, so the 1/f^3 region reaches up to about 44 kHz and
+  the flicker part would raise the total at 100 kHz by about 1.6 dB.
+- Induced gate noise. PSP's ``sig``, which the model's code evaluates at
+  1 kHz although its label says 1 Hz, scaled by the square of the frequency to
+  the oscillation and weighted by each gate's squared ISF, gives -154.5 dBc/Hz
+  at typical, without its correlation to the channel noise. Gates on pins that
+  the bench drives carry no ISF and are left out of that figure.
+- The fixture's vtune resistor. The bench drives vtune through 1 kohm with
+  100 pF at the pin, whose pole at 1.6 MHz leaves its noise unfiltered at
+  100 kHz. At the model's local gain of 35.1 MHz/V at vtune 0.6 V and code 5 at
+  typical (``make sweep``), 4kT times 1 kohm gives
+  Kv^2 4kTR / (2 df^2) = -119.9 dBc/Hz. In the product the loop filter sets
+  this term.
+- Gate resistance and junction noise of the MOS devices, and the varactors'
+  loss, are counted as the tank's own loss at the core-off bias, not at their
+  running bias.
+- The bench's drivers of en, test_en and the band pins, and the mixer's
+  source and drain at vmix, which is ideal.

@@ -170,6 +170,7 @@ def test_isf_tables_give_every_run_and_the_breakdown():
     # the group alone is the total less its share: 26% of -113 dBc/Hz
     assert "-118.9 dBc/Hz" in text
     assert "+0.20 dB" in text and "+1.30 dB" in text
+    assert "Step read 25 to 35 and 35 to 45 cycles after each injection" in text
 
 
 def test_isf_check_beyond_its_limit_reads_missed(tmp_path):

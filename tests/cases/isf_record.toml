@@ -43,6 +43,9 @@ supply_ma = 1
 swing_v = 1
 tank_q = 1
 tank_symmetry_pct = 10
+window_a_from_cycles = 25
+window_b_from_cycles = 35
+window_cycles = 10
 
 [[run]]
 corner = "slow_cold"
@@ -83,6 +86,9 @@ supply_ma = 1
 swing_v = 1
 tank_q = 1
 tank_symmetry_pct = 10
+window_a_from_cycles = 25
+window_b_from_cycles = 35
+window_cycles = 10
 
 [[run]]
 corner = "fast_hot"
@@ -123,6 +129,9 @@ supply_ma = 1
 swing_v = 1
 tank_q = 1
 tank_symmetry_pct = 10
+window_a_from_cycles = 25
+window_b_from_cycles = 35
+window_cycles = 10
 
 [[run]]
 corner = "typical"
@@ -163,3 +172,6 @@ supply_ma = 1
 swing_v = 1
 tank_q = 1
 tank_symmetry_pct = 10
+window_a_from_cycles = 25
+window_b_from_cycles = 35
+window_cycles = 10
