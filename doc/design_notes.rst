@@ -845,6 +845,18 @@ tank node now gets injections of its own, and the bench prints how far the
 four lie from the map. The other nodes still share by the map, and their
 terms carry an error of that order, stated with the results (section 6.3).
 
+3.45 Ringing longer at slow_cold
+--------------------------------
+
+The ``isf`` bench first read each step 25 to 35 cycles after its injection,
+checked against 15 to 25 cycles, with 36 cycles a slot. At typical the two
+windows gave -113.341 and -113.312 dBc/Hz, but at slow_cold -113.178 and
+-113.065 dBc/Hz, 0.11 dB apart, so the bench stopped there before fast_hot
+ran (``make isf`` of commit 7682b32). The slower corner restores its
+amplitude and its quadrature more slowly, and the ringing had not died out.
+The slots are now 46 cycles and the windows 25 to 35 and 35 to 45 cycles,
+which costs 28% more CPU.
+
 4. Corners, mismatch and crossings
 ==================================
 
@@ -1335,14 +1347,15 @@ cancel the inductors' susceptance.
 Every node where a counted source connects gets a run of its own. A current
 source there delivers 16 pulses of 30 ps with 5 ps edges, each holding 1% of
 the node's charge swing (its capacitance times its swing over the settled
-cycle, or 50 mV where it moves less), one every 36 cycles, at phases a
+cycle, or 50 mV where it moves less), one every 46 cycles, at phases a
 sixteenth of a cycle apart. A reference run has the same source with no
 current and so the same breakpoints and time points, and the bench stops
 unless the two records agree to 1e-9 rad before the first pulse. The edges of
 the I and Q differential voltages, rising and falling, each from a cubic
 through four points, are paired one by one. A slot's phase step is the mean
-lead from 25 to 35 cycles after its pulse less that of the slot before, and
-the total read instead from 15 to 25 cycles must agree within 0.1 dB. The 16
+lead from 35 to 45 cycles after its pulse less that of the slot before, and
+the total read instead from 25 to 35 cycles must agree within 0.1 dB (section
+3.45). The 16
 steps over the charge give each node's ISF as a Fourier series up to the
 seventh harmonic.
 
@@ -1388,6 +1401,134 @@ signs, a truncated, missing or unpaired record, a known Fourier series and an
 ideal tank whose sum must give Leeson's figure within 0.01 dB
 (``tests/test_isf.py``).
 
+6.3 Results
+-----------
+
+The figures below come from ``make isf`` of commit fab164c on 2026-12-21
+(``doc/isf_record.toml``, folders ``build/isf/CORNER``), each at the band code
+nearest 403 MHz at vtune 0.6 V. The frequency is the 50 ps record's own. The
+noise factor is the total over the tank's whole loss through the same ISF, and
+the FoM uses the ``vdd`` source's power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Code
+     - f (MHz)
+     - Differential swing (V)
+     - Phase noise at 100 kHz (dBc/Hz)
+     - Noise factor
+     - FoM (dB)
+     - CPU (s, units)
+   * - typical
+     - extracted
+     - 5
+     - 404.56
+     - 0.995
+     - -113.3
+     - 3.69
+     - -187.9
+     - 6955, 55.5
+   * - slow_cold
+     - extracted
+     - 4
+     - 400.46
+     - 0.843
+     - -113.1
+     - 2.80
+     - -189.2
+     - 5932, 47.4
+   * - fast_hot
+     - extracted
+     - 7
+     - 405.68
+     - 1.055
+     - -113.0
+     - 5.01
+     - -186.0
+     - 4531, 36.2
+   * - typical
+     - schematic
+     - 7
+     - 412.26
+     - 0.976
+     - -111.1
+     - 6.45
+     - -185.6
+     - 4203, 33.6
+
+The schematic lacks the extracted wiring, about 117 fF a tank node, that the
+trim is sized against, so even its top code runs at 412.3 MHz. There the tails
+give 40.4% of the total and the lag network 22.4%, against 15.9% and 20.2% on
+the extracted core at 404.6 MHz, and the tank nodes lie within 0.25% of the
+I to Q map.
+
+The units are the typical start-up run of the same ``make isf``, 125.2 s,
+which ran beside the typical corner. Three start-up runs on this machine
+within the same two hours took 88, 125 and 153 CPU s, so a figure in units
+carries about 30% here. The specification's estimate at typical on the
+extracted core is -101.4 dBc/Hz with F of 43, so the large-signal estimate is
+11.9 dB lower. The pairs switch, and their noise arrives when the tank is
+least sensitive, so the cross-coupled pairs give 12.6% of the total and the
+coupling pairs 25.2%, where the specification's estimate charges both pairs
+at their balanced operating point, at their largest gain.
+
+The shares of each group at the three corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - typical
+     - slow_cold
+     - fast_hot
+   * - tank loss
+     - 18.9%
+     - 25.0%
+     - 14.0%
+   * - cross-coupled pairs
+     - 12.6%
+     - 11.2%
+     - 16.2%
+   * - coupling pairs
+     - 25.2%
+     - 19.6%
+     - 22.4%
+   * - lag network
+     - 20.2%
+     - 18.4%
+     - 28.6%
+   * - tails
+     - 15.9%
+     - 17.9%
+     - 12.6%
+   * - band bank
+     - 3.3%
+     - 3.6%
+     - 2.9%
+   * - mixer loads
+     - 2.4%
+     - 2.5%
+     - 2.1%
+   * - squarers
+     - 1.5%
+     - 1.9%
+     - 1.1%
+
+The checks of the method held at every corner. The linear-tank stage read
++0.23, +0.24 and +0.06 dB from Leeson's figure (typical, slow_cold, fast_hot)
+and the stage with its varactors +1.31, +0.93 and +0.51 dB. The linearity
+spread was 0.22%, 0.03% and 0.03%, and the two windows lay 0.003, 0.014 and
+0.014 dB apart. The tank nodes lay within 10.6%, 4.5% and 11.3% of their
+images under the I to Q map in mean square (section 3.44), and each is
+injected on its own. The other nodes share by the map, and an error of that
+size on the whole Q half would move the total by about 0.2 dB. The ISF's rms
+at ``ip`` is 0.198 at typical, against 0.35 for a lone tank with the same
+normalisation, because a kick to one tank moves the common phase of the two
+coupled tanks by about half.
+
 6.4 What the estimate leaves out
 --------------------------------
 
@@ -1398,12 +1539,17 @@ each with the estimate that could be made.
   the same cycle, weighted by the cycle mean of each channel's ISF difference
   times the density's root, since only the mean of the effective ISF turns
   noise near DC into phase. At typical on the extracted core this gives
-  -116.9 dBc/Hz at 100 kHz, 81.5% of it from the coupling pairs and 17.8% from
-  the cross-coupled pairs, so the 1/f^3 region reaches up to about 44 kHz and
-  the flicker part would raise the total at 100 kHz by about 1.6 dB.
+  -116.8 dBc/Hz at 100 kHz, 82.1% of it from the coupling pairs and 17.3% from
+  the cross-coupled pairs, so the 1/f^3 region reaches up to about 45 kHz and
+  the flicker part would raise the total at 100 kHz by 1.6 dB, to
+  -111.7 dBc/Hz. At slow_cold it gives -120.7 dBc/Hz (corner 17 kHz, total
+  -112.4 dBc/Hz), and at fast_hot -111.8 dBc/Hz (corner 132 kHz, total
+  -109.3 dBc/Hz), 96% from the coupling pairs. The rppd tails add no flicker
+  of their own, but the coupling pairs' devices, 6/0.2 um, do, and they are
+  the first place to look in the second core.
 - Induced gate noise. PSP's ``sig``, which the model's code evaluates at
   1 kHz although its label says 1 Hz, scaled by the square of the frequency to
-  the oscillation and weighted by each gate's squared ISF, gives -154.5 dBc/Hz
+  the oscillation and weighted by each gate's squared ISF, gives -154.6 dBc/Hz
   at typical, without its correlation to the channel noise. Gates on pins that
   the bench drives carry no ISF and are left out of that figure.
 - The fixture's vtune resistor. The bench drives vtune through 1 kohm with

@@ -112,6 +112,22 @@ up to 1.025 V at every corner, and vtune must stay at or above 0.2 V while en
 is high (datasheet, sections 2.1 and 2.2). The drawn core measures 277.3 x
 197.4 um (`doc/qvco_core_layout.png`, made by `make layout`).
 
+Beside the specification's estimate, `make isf` gives a large-signal estimate
+of the phase noise by the impulse sensitivity function, from charge injections
+into the settled oscillation at every node that a noise source touches
+(design notes, section 6, and datasheet, section 4.4). On the extracted core
+it reads -113.3, -113.1 and -113.0 dBc/Hz at 100 kHz at typical, slow_cold
+and fast_hot, with noise factors of 3.7, 2.8 and 5.0 and a FoM of -187.9 dB
+at typical, and -111.1 dBc/Hz on the schematic at typical, where the top code runs at
+412.3 MHz (`make isf` of
+commit fab164c, recorded in `doc/isf_record.toml`). At typical the coupling
+pairs give 25% of it, the lag network 20%, the tank's own loss 19%, the tails
+16% and the cross-coupled pairs 13%. One stage alone with a linear tank reads
+0.23 dB from Leeson's formula with F = 1, the check of the method. Both
+figures are estimates. The large-signal one leaves out flicker noise, which
+would add 1.6 dB at 100 kHz at typical and 3.7 dB at fast_hot, and the
+stretch row is judged on the specification's estimate, as before.
+
 ## 3. Ports
 
 The macro's ports are listed below. The test logic is a separate synthesised
@@ -160,7 +176,11 @@ make check                        # tests, then signoff run on every configurati
 
 `make corners`, `make mc` and `make crossings` run the corner, mismatch and
 crossing sweeps outside CI, and `make varactor` the varactor's large-signal
-C-V at the three corners. `make model` runs the model bench at the three
+C-V at the three corners. `make isf` runs the large-signal phase-noise bench
+(`benches/isf.py`) at the three corners on the extracted core and at typical
+on the schematic, outside CI, and writes `doc/isf_record.toml`, which the
+datasheet reads. It sets `ISF_WORKERS` ngspice runs going at once, one thread
+each, every core by default. `make model` runs the model bench at the three
 corners, writes their parameters to `model/params/` and runs the model's
 sweeps of every band code against vtune (`make sweep` alone reruns the sweeps
 from the committed parameters). `make logic` runs the test logic's testbench
@@ -226,6 +246,7 @@ times in speed.
 | sampler (wall) | 11 s, 0.05 | 13 s, 0.06 | 10 s, 0.05 | 3 |
 | sampler_window (wall) | | 41 s, 0.18 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
+| isf (`make isf`, units of its own start-up run, 125 s) | 6955 s, 55.5 | 5932 s, 47.4 | 4531 s, 36.2 | 0, and 4203 s, 33.6 on the schematic at typical |
 
 All the benches and fault reruns together took 16,512 CPU s, 73.4 units,
 against the aim of 70 units, and no run took more than 5.7 units against the
