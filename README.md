@@ -45,7 +45,7 @@ Every judged frequency carries the trapezoidal rule's phase loss added back
 from the run's own steps, so it reads within 0.01% of a 10 ps run (design
 notes, section 3.26), and the tuning gains are local slopes, 50 mV apart and
 25 mV apart above 0.9 V. The figures below come from the clean-clone
-`.ci/run` of commit 47acde5 on 2026-12-21 (`signoff run
+`.ci/run` of commit 3da8fa7 on 2026-12-21 (`signoff run
 signoff/akavco.toml`, folder `build/signoff/akavco`, SIGNOFF OPEN with only the two pending rows open, and
 `signoff run signoff/qvco_core.toml`, folder `build/signoff/qvco_core`,
 SIGNOFF PASS). Each bench chose its band code at its own corner. Where
@@ -56,7 +56,7 @@ The specification's rows are listed below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tuning_low | at most 395 MHz at 0.2 V | 397.5 MHz (typical 393.0, fast_hot 390.8) | slow_cold | missed, out of reach in the lock, pending |
+| tuning_low | at most 395 MHz at 0.2 V | 397.5 MHz (typical 393.0, fast_hot 390.8) | slow_cold | missed, out of reach with its attempt records in `doc/attempts/tuning_low`, pending |
 | tuning_high | at least 415 MHz at 1.0 V | 415.7 MHz | slow_cold | met |
 | tuning_gain | at most 45 MHz/V, largest local slope | 43.0 MHz/V | slow_cold | met |
 | startup_time | at most 1.5 us | 0.063 us | slow_cold | met |
@@ -219,40 +219,45 @@ list, `signoff/pending`, which CI prints.
 
 The CPU time of each bench, one ngspice thread, is given below for one run at
 one corner, as printed by the bench (`cpu_s`), on the extracted core, from the
-clean-clone `.ci/run` of commit 47acde5, in seconds and in units of that
-run's typical start-up run (`startup` at typical, 225 s on this machine with
+clean-clone `.ci/run` of commit 3da8fa7, in seconds and in units of that
+run's typical start-up run (`startup` at typical, 86.4 s on this machine with
 eight benches running at once). The deck benches and the logic and flow
 commands print no CPU time and are given as the wall time of their runs. A
 cost in units holds across machines of this kind, which differ by up to 2.5
-times in speed.
+times in speed, to about 15%.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 1222 s, 5.43 | 1147 s, 5.10 | 1279 s, 5.68 | 3 |
-| dead | 1210 s, 5.38 | 1171 s, 5.20 | 1283 s, 5.70 | 3 |
-| startup | 225 s, 1.00 | 200 s, 0.89 | 245 s, 1.09 | 3, and 20 seeds at typical of 188 to 225 s (4092 s, 18.18) |
-| tuning | 418 s, 1.85 | 450 s, 2.00 | 473 s, 2.10 | 3 |
-| wrongmode | 179 s, 0.80 | 174 s, 0.77 | 215 s, 0.95 | 3 |
-| order | 138 s, 0.61 | 113 s, 0.50 | 150 s, 0.67 | 3, and 3 more for the planted fault (75 to 107 s, 270 s in all) |
-| model | 114 s, 0.51 | 109 s, 0.48 | 141 s, 0.62 | 3, and 3 more for the planted fault (125 to 146 s, 400 s in all) |
-| supply | 234 s, 1.04 | | | 1 |
-| powerdown | | | 5 s, 0.02 | 1 |
-| noise | 44 s, 0.19 | | | 1 |
-| logic (Icarus, wall) | 42 s, 0.19 | | | 1, and 1 more for the planted fault (28 s) |
-| flow (OpenROAD, wall) | 138 s, 0.61 | | | 1 |
-| core (drawn core alone) | 62 s, 0.28 | 55 s, 0.24 | 73 s, 0.33 | 3 (`signoff/qvco_core.toml`) |
-| squarer (wall) | 19 s, 0.08 | 19 s, 0.09 | 15 s, 0.07 | 3 |
-| divider (wall) | 93 s, 0.42 | 94 s, 0.42 | 97 s, 0.43 | 3 |
-| sampler (wall) | 11 s, 0.05 | 13 s, 0.06 | 10 s, 0.05 | 3 |
-| sampler_window (wall) | | 41 s, 0.18 | | 1, at the row's corner |
+| whole | 523 s, 6.05 | 491 s, 5.68 | 567 s, 6.56 | 3 |
+| dead | 533 s, 6.17 | 516 s, 5.97 | 548 s, 6.34 | 3 |
+| startup | 86 s, 1.00 | 82 s, 0.95 | 98 s, 1.13 | 3, and 20 seeds at typical of 88 to 101 s (1872 s, 21.68) |
+| tuning | 180 s, 2.08 | 196 s, 2.26 | 213 s, 2.47 | 3 |
+| wrongmode | 68 s, 0.79 | 63 s, 0.73 | 79 s, 0.92 | 3 |
+| order | 47 s, 0.55 | 37 s, 0.43 | 74 s, 0.86 | 3, and 3 more for the planted fault (38 to 59 s, 145 s in all) |
+| model | 58 s, 0.67 | 51 s, 0.59 | 65 s, 0.76 | 3, and 3 more for the planted fault (67 to 71 s, 209 s in all) |
+| supply | 106 s, 1.22 | | | 1 |
+| powerdown | | | 2 s, 0.03 | 1 |
+| noise | 23 s, 0.26 | | | 1 |
+| logic (Icarus, wall) | 15 s, 0.17 | | | 1, and 1 more for the planted fault (15 s) |
+| flow (OpenROAD, wall) | 56 s, 0.65 | | | 1 |
+| core (drawn core alone) | 31 s, 0.36 | 28 s, 0.32 | 39 s, 0.45 | 3 (`signoff/qvco_core.toml`) |
+| squarer (wall) | 6 s, 0.07 | 6 s, 0.07 | 6 s, 0.07 | 3 |
+| divider (wall) | 50 s, 0.58 | 44 s, 0.51 | 46 s, 0.53 | 3 |
+| sampler (wall) | 8 s, 0.09 | 8 s, 0.09 | 6 s, 0.07 | 3 |
+| sampler_window (wall) | | 19 s, 0.22 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 | isf (`make isf`, units of its own start-up run, 125 s) | 6955 s, 55.5 | 5932 s, 47.4 | 4531 s, 36.2 | 0, and 4203 s, 33.6 on the schematic at typical |
 
-All the benches and fault reruns together took 16,512 CPU s, 73.4 units,
-against the aim of 70 units, and no run took more than 5.7 units against the
-aim of 12. The whole `.ci/run` took 55.1 minutes on 8 cores (14:19:45 to 15:14:53 UTC), with other simulations sharing the machine for its first 25 minutes.
-The aim in units is missed by 3.4 units, as `signoff/pending` records
-(`whole_cpu_time`). The 20 start-up seeds that the mismatch rows need are 18
-units, and the whole and dead benches, whose live test mode must count over
-16 cycles of the 5 MHz reference, about 33. The cuts of this work are in the
-design notes, sections 3.26 to 3.41.
+All the benches and fault reruns together took 7,300 CPU s (7,031 s of bench
+CPU and 269 s of deck, logic and flow wall time), 84.5 units, against the aim
+of 70 units, and no run took more than 6.6 units against the aim of 12. The
+whole `.ci/run` took 21.1 minutes on 8 cores (21:09:57 to 21:31:05 UTC) on an
+otherwise idle machine. No bench that CI runs changed since commit 47acde5,
+whose run read 73.4 units of a 225 s unit on a machine that other simulations
+shared, so a total in units moves by about 15% with the load. The aim in
+units is missed, as `signoff/pending` records (`whole_cpu_time`). The 20
+start-up seeds that the mismatch rows need are 22 units, and the whole and
+dead benches, whose live test mode must count over 16 cycles of the 5 MHz
+reference, about 37. The cuts of this work are in the design notes, sections
+3.26 to 3.41. The `isf` bench runs outside CI (`make isf`), and its costs are
+in units of its own start-up run, which ran beside it.
