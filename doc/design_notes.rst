@@ -857,6 +857,17 @@ amplitude and its quadrature more slowly, and the ringing had not died out.
 The slots are now 46 cycles and the windows 25 to 35 and 35 to 45 cycles,
 which costs 28% more CPU.
 
+3.46 Gate noise on a driven pin
+-------------------------------
+
+A ``make isf`` of commit 0314f42 stopped after its typical corner's 43 runs
+with a KeyError on ``xfix.en``. The induced gate noise looked up the ISF of
+every MOS gate, and the enable buffer's input sits on a pin that the bench's
+driver holds, which carries no counted source and so got no injection. The
+sum now leaves out gates without an ISF, with the drivers, and the bench
+writes every node's steps to ``steps.txt`` before it sums, so that a later
+fault does not lose them.
+
 4. Corners, mismatch and crossings
 ==================================
 
