@@ -197,10 +197,7 @@ def check_twins(sources):
         return ".".join(parts)
     for pairs in ({"da": "db", "db": "da", "sa": "sb", "sb": "sa"},
                   {"da": "sa", "sa": "da", "db": "sb", "sb": "db"}):
-        every = Counter((s.group, s.kind, frozenset((s.plus, s.minus))) for s in sources)
-        imaged = Counter((s.group, s.kind, frozenset((swapped(s.plus, pairs), swapped(s.minus, pairs))))
-                         for s in sources)
-        if every != imaged:
+        if odd_images(sources, lambda node: swapped(node, pairs)):
             raise BenchError("a mixer load's switches are not one circuit, so their nodes "
                              "cannot share a sensitivity")
 
@@ -225,14 +222,19 @@ def orbits(nodes):
     return placed
 
 
+def odd_images(sources, image):
+    """Sources whose image under a node map is no source of the same group and kind."""
+    def signature(source, map_node):
+        return (source.group, source.kind, frozenset((map_node(source.plus), map_node(source.minus))))
+    every = Counter(signature(source, lambda node: node) for source in sources)
+    imaged = Counter(signature(source, image) for source in sources)
+    return [key for key in set(every) | set(imaged) if every[key] != imaged[key]]
+
+
 def check_symmetry(sources):
-    def signature(plus, minus, source):
-        return (source.group, source.kind, frozenset((plus, minus)))
-    every = Counter(signature(s.plus, s.minus, s) for s in sources)
-    imaged = Counter(signature(mirror(s.plus), mirror(s.minus), s) for s in sources)
-    if every != imaged:
-        odd = [key for key in set(every) | set(imaged) if every[key] != imaged[key]][:3]
-        raise BenchError(f"the sources do not map onto themselves from I to Q, e.g. {odd}")
+    odd = odd_images(sources, mirror)
+    if odd:
+        raise BenchError(f"the sources do not map onto themselves from I to Q, e.g. {odd[:3]}")
 
 
 # ----------------------------------------------------------------------------
@@ -288,14 +290,18 @@ class Variant:
     columns: tuple = (1, 2)             # records whose edges give the phase
 
 
-def plain_stage(run):
-    """Netlist edits that leave the I stage alone: the Q pair and every coupling device removed."""
+def core_lines(run):
     core = re.search(r"(?ims)^\.subckt\s+qvco_core\b.*?^\.ends", run.netlist)
     if not core:
         raise BenchError("the netlist has no qvco_core")
+    return core.group(0).splitlines()
+
+
+def plain_stage(run):
+    """Netlist edits that leave the I stage alone: the Q pair and every coupling device removed."""
     replace = {}
     gates = {"gqp", "gqn", "gin", "gip"}
-    for line in core.group(0).splitlines():
+    for line in core_lines(run):
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x") or "sg13_lv_nmos" not in words:
             continue
@@ -341,8 +347,7 @@ def plain_variant(run, linear):
     """
     replace = plain_stage(run)
     if linear:
-        core = re.search(r"(?ims)^\.subckt\s+qvco_core\b.*?^\.ends", run.netlist).group(0)
-        for line in core.splitlines():
+        for line in core_lines(run):
             words = line.split()
             if len(words) > 5 and "sg13_lv_pmos" in words and words[1].lower() == "vtune" \
                     and words[3].lower() == "vtune" and words[2].lower() in TANK:
@@ -391,8 +396,7 @@ def core_off_noise(run, code, frequency, var, folder):
         if key not in values:
             raise BenchError(f"the core-off noise run has no onoise_{key}")
         counted += values[key] ** 2
-    return {"impedance": impedance, "total": values["spectrum"] ** 2 / impedance ** 2,
-            "counted": counted / impedance ** 2}
+    return {"impedance": impedance, "counted": counted / impedance ** 2}
 
 
 def node_capacitance(run, code, nodes, replace, folder):
