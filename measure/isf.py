@@ -158,9 +158,6 @@ class Periodic:
         a0 = self.coefficients[0]
         return math.sqrt(a0 ** 2 + 0.5 * float(np.sum(self.coefficients[1:] ** 2)))
 
-    def mean(self):
-        return float(self.coefficients[0])
-
 
 def time_mean(time, values):
     """Trapezoidal mean of values over the record's span."""

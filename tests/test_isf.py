@@ -99,7 +99,7 @@ def test_periodic_fit_shift_and_rms():
     late = fit.shifted(0.25)
     assert late(probe) == pytest.approx(fit(probe - 0.25), abs=1e-9)
     assert fit.rms() == pytest.approx(math.sqrt(0.04 + 0.5 + 0.125))
-    assert fit.mean() == pytest.approx(0.2)
+    assert fit.coefficients[0] == pytest.approx(0.2)
 
 
 def test_periodic_fit_rejects_too_few_samples():
