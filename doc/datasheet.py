@@ -1172,10 +1172,14 @@ def section_noise(inputs):
     compared = [["Specification's (.noise and Leeson)", "typical", "extracted",
                  f"{number(estimate)} dBc/Hz", number(need(figures, "noise_factor", path), 3),
                  "not computed", f"noise bench of {macro.label}"]]
-    return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit)
+    tank = (f"The specification's estimate takes the tank at band code "
+            f"{number(need(figures, 'band_code', path))}, with a loaded Q of "
+            f"{number(need(figures, 'tank_q', path), 3)} and a differential Rp of "
+            f"{number(need(figures, 'rp_diff_ohm', path))} ohm. ")
+    return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit, tank)
 
 
-def isf_tables(isf, where, compared, limit):
+def isf_tables(isf, where, compared, limit, tank=""):
     """Section 4.4 from the ISF record, after the specification's estimate in compared."""
     record, runs = isf
     read = lambda key, name: isf_figure(runs[key], name, where)
@@ -1254,7 +1258,7 @@ def isf_tables(isf, where, compared, limit):
         "",
         list_table(["Estimate", "Corner", "Netlist", "Phase noise at 100 kHz", "Noise factor",
                     "FoM", "Run"], compared),
-        f"The limit of the stretch row is {limit}, and it gates nothing. The ISF runs are "
+        f"{tank}The limit of the stretch row is {limit}, and it gates nothing. The ISF runs are "
         f"recorded in {where} (commit {record['commit']}), and took {cpu}, in units of the "
         f"typical start-up run of the same make isf ({number(record['startup_cpu_s'])} s).",
         "",

@@ -160,7 +160,8 @@ def test_ratings_without_a_tuning_figure_fail(run, tmp_path):
 def isf_text(path):
     compared = [["Specification's (.noise and Leeson)", "typical", "extracted", "-101.4 dBc/Hz",
                  "43", "not computed", "noise bench"]]
-    return datasheet.isf_tables(datasheet.read_isf(path), "record", compared, "at most -110 dBc/Hz")
+    return datasheet.isf_tables(datasheet.read_isf(path), "record", compared, "at most -110 dBc/Hz",
+                                "Loaded Q 20.9. ")
 
 
 def test_isf_tables_give_every_run_and_the_breakdown():
@@ -171,6 +172,7 @@ def test_isf_tables_give_every_run_and_the_breakdown():
     assert "-118.9 dBc/Hz" in text
     assert "+0.20 dB" in text and "+1.30 dB" in text
     assert "Step read 25 to 35 and 35 to 45 cycles after each injection" in text
+    assert "Loaded Q 20.9. The limit of the stretch row is at most -110 dBc/Hz" in text
 
 
 def test_isf_check_beyond_its_limit_reads_missed(tmp_path):
