@@ -45,7 +45,7 @@ Every judged frequency carries the trapezoidal rule's phase loss added back
 from the run's own steps, so it reads within 0.01% of a 10 ps run (design
 notes, section 3.26), and the tuning gains are local slopes, 50 mV apart and
 25 mV apart above 0.9 V. The figures below come from the clean-clone
-`.ci/run` of commit 3da8fa7 on 2026-12-21 (`signoff run
+`.ci/run` of commit ef4ccea on 2026-12-21 (`signoff run
 signoff/akavco.toml`, folder `build/signoff/akavco`, SIGNOFF OPEN with only the two pending rows open, and
 `signoff run signoff/qvco_core.toml`, folder `build/signoff/qvco_core`,
 SIGNOFF PASS). Each bench chose its band code at its own corner. Where
@@ -219,8 +219,8 @@ list, `signoff/pending`, which CI prints.
 
 The CPU time of each bench, one ngspice thread, is given below for one run at
 one corner, as printed by the bench (`cpu_s`), on the extracted core, from the
-clean-clone `.ci/run` of commit 3da8fa7, in seconds and in units of that
-run's typical start-up run (`startup` at typical, 86.4 s on this machine with
+clean-clone `.ci/run` of commit ef4ccea, in seconds and in units of that
+run's typical start-up run (`startup` at typical, 81.4 s on this machine with
 eight benches running at once). The deck benches and the logic and flow
 commands print no CPU time and are given as the wall time of their runs. A
 cost in units holds across machines of this kind, which differ by up to 2.5
@@ -228,36 +228,36 @@ times in speed, to about 15%.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 523 s, 6.05 | 491 s, 5.68 | 567 s, 6.56 | 3 |
-| dead | 533 s, 6.17 | 516 s, 5.97 | 548 s, 6.34 | 3 |
-| startup | 86 s, 1.00 | 82 s, 0.95 | 98 s, 1.13 | 3, and 20 seeds at typical of 88 to 101 s (1872 s, 21.68) |
-| tuning | 180 s, 2.08 | 196 s, 2.26 | 213 s, 2.47 | 3 |
-| wrongmode | 68 s, 0.79 | 63 s, 0.73 | 79 s, 0.92 | 3 |
-| order | 47 s, 0.55 | 37 s, 0.43 | 74 s, 0.86 | 3, and 3 more for the planted fault (38 to 59 s, 145 s in all) |
-| model | 58 s, 0.67 | 51 s, 0.59 | 65 s, 0.76 | 3, and 3 more for the planted fault (67 to 71 s, 209 s in all) |
-| supply | 106 s, 1.22 | | | 1 |
-| powerdown | | | 2 s, 0.03 | 1 |
-| noise | 23 s, 0.26 | | | 1 |
-| logic (Icarus, wall) | 15 s, 0.17 | | | 1, and 1 more for the planted fault (15 s) |
-| flow (OpenROAD, wall) | 56 s, 0.65 | | | 1 |
-| core (drawn core alone) | 31 s, 0.36 | 28 s, 0.32 | 39 s, 0.45 | 3 (`signoff/qvco_core.toml`) |
+| whole | 480 s, 5.89 | 454 s, 5.57 | 531 s, 6.52 | 3 |
+| dead | 487 s, 5.98 | 482 s, 5.92 | 525 s, 6.45 | 3 |
+| startup | 81 s, 1.00 | 76 s, 0.93 | 90 s, 1.11 | 3, and 20 seeds at typical of 79 to 85 s (1636 s, 20.09) |
+| tuning | 168 s, 2.06 | 180 s, 2.21 | 191 s, 2.35 | 3 |
+| wrongmode | 76 s, 0.94 | 71 s, 0.87 | 85 s, 1.05 | 3 |
+| order | 52 s, 0.64 | 45 s, 0.55 | 61 s, 0.75 | 3, and 3 more for the planted fault (42 to 57 s, 149 s in all) |
+| model | 61 s, 0.75 | 55 s, 0.67 | 69 s, 0.85 | 3, and 3 more for the planted fault (65 to 75 s, 210 s in all) |
+| supply | 92 s, 1.13 | | | 1 |
+| powerdown | | | 2 s, 0.02 | 1 |
+| noise | 24 s, 0.30 | | | 1 |
+| logic (Icarus, wall) | 15 s, 0.18 | | | 1, and 1 more for the planted fault (15 s) |
+| flow (OpenROAD, wall) | 58 s, 0.71 | | | 1 |
+| core (drawn core alone) | 29 s, 0.35 | 25 s, 0.30 | 35 s, 0.43 | 3 (`signoff/qvco_core.toml`) |
 | squarer (wall) | 6 s, 0.07 | 6 s, 0.07 | 6 s, 0.07 | 3 |
-| divider (wall) | 50 s, 0.58 | 44 s, 0.51 | 46 s, 0.53 | 3 |
-| sampler (wall) | 8 s, 0.09 | 8 s, 0.09 | 6 s, 0.07 | 3 |
-| sampler_window (wall) | | 19 s, 0.22 | | 1, at the row's corner |
+| divider (wall) | 41 s, 0.50 | 41 s, 0.50 | 43 s, 0.53 | 3 |
+| sampler (wall) | 5 s, 0.06 | 5 s, 0.06 | 5 s, 0.06 | 3 |
+| sampler_window (wall) | | 20 s, 0.25 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 | isf (`make isf`, units of its own start-up run, 125 s) | 6955 s, 55.5 | 5932 s, 47.4 | 4531 s, 36.2 | 0, and 4203 s, 33.6 on the schematic at typical |
 
-All the benches and fault reruns together took 7,300 CPU s (7,031 s of bench
-CPU and 269 s of deck, logic and flow wall time), 84.5 units, against the aim
-of 70 units, and no run took more than 6.6 units against the aim of 12. The
-whole `.ci/run` took 21.1 minutes on 8 cores (21:09:57 to 21:31:05 UTC) on an
+All the benches and fault reruns together took 6,776 CPU s (6,524 s of bench
+CPU and 252 s of deck, logic and flow wall time), 83.2 units, against the aim
+of 70 units, and no run took more than 6.5 units against the aim of 12. The
+whole `.ci/run` took 20.2 minutes on 8 cores (21:36:44 to 21:56:54 UTC) on an
 otherwise idle machine. No bench that CI runs changed since commit 47acde5,
 whose run read 73.4 units of a 225 s unit on a machine that other simulations
 shared, so a total in units moves by about 15% with the load. The aim in
 units is missed, as `signoff/pending` records (`whole_cpu_time`). The 20
-start-up seeds that the mismatch rows need are 22 units, and the whole and
+start-up seeds that the mismatch rows need are 20 units, and the whole and
 dead benches, whose live test mode must count over 16 cycles of the 5 MHz
-reference, about 37. The cuts of this work are in the design notes, sections
+reference, about 36. The cuts of this work are in the design notes, sections
 3.26 to 3.41. The `isf` bench runs outside CI (`make isf`), and its costs are
 in units of its own start-up run, which ran beside it.
