@@ -13,9 +13,9 @@ import numpy as np
 
 from measure import figures, isf
 
-from . import netlist
 from .common import NODES, BenchError, figure, fixture, log, main, nearest_band, transient
 from .noise import BOLTZMANN, kelvin, tank_response
+from .sources import AC_GROUND, GROUPS, TANK, fixture_devices, noise_key, sources_of
 
 OFFSET = 100e3
 VTUNE = 0.6
@@ -49,94 +49,8 @@ LEESON_LIMIT_DB = 1.0
 # cap_cmim side in place of each node's varactors, about their capacitance at vtune 0.6 V
 LINEAR_CAP = "10u"
 
-# Nodes held by ideal sources, so a noise current there moves nothing
-AC_GROUND = {"0", "vdd", "vmix", "vdrv"}
-# Above this a plain resistor is an extraction tie of a floating net
-TIE_OHM = 1e9
-
-TANK = ("ip", "in", "qp", "qn")
-GROUPS = ("tank loss", "cross-coupled pairs", "coupling pairs", "lag network", "tails",
-          "band bank", "mixer loads", "squarers")
-
-
 def workers():
     return max(1, int(os.environ.get("ISF_WORKERS", len(os.sched_getaffinity(0)))))
-
-
-# ----------------------------------------------------------------------------
-# Noise sources of the netlist
-# ----------------------------------------------------------------------------
-
-@dataclass
-class Source:
-    device: netlist.Device
-    group: str
-    plus: str
-    minus: str
-
-    @property
-    def kind(self):
-        return "mos" if self.device.model.startswith("sg13_lv") else self.device.model
-
-
-def core_group(device):
-    """Group of a core device by what its terminals connect to."""
-    local = device.local
-    names = set(local.values())
-    gates = {"gqp", "gqn", "gin", "gip"}
-    tails = {"si", "sq", "ti", "tq", "sci", "scq", "tci", "tcq", "enx", "enb"}
-    if device.parent in ("qvco_bank", "qvco_bit") or any(
-            re.match(r"(xbk|mid|dt$|db$|b\d(on|b)$)", name) for name in names):
-        return "band bank"
-    if device.model.startswith("sg13_lv"):
-        if local["d"] in TANK and local["g"] in TANK:
-            return "cross-coupled pairs"
-        if local["d"] in TANK and local["g"] in gates:
-            return "coupling pairs"
-    if device.model == "rppd" and names & set(TANK) and names & gates:
-        return "lag network"
-    if names & tails:
-        return "tails"
-    raise BenchError(f"{device.path} ({device.model}, {local}) fits no noise group")
-
-
-def sources_of(devices):
-    """Channel noise of every MOS and the thermal noise of every resistor, by group.
-
-    Left out, each with its reason: the inductors' series resistance (the tank
-    loss stands for it), the varactors (source and drain on one net, so their
-    channel noise has no path), devices with every terminal on one net, the
-    extraction's ties of floating nets and the bench's drivers.
-    """
-    found, left = [], {}
-    for device in devices:
-        if device.model in ("c", "l", "cap_cmim", "cparasitic"):
-            continue
-        if device.model.startswith("sg13_lv"):
-            plus, minus = device.nodes["d"], device.nodes["s"]
-        else:
-            plus, minus = device.nodes["p"], device.nodes["n"]
-        if device.parent == "akavco_inductor":
-            reason = "inductor loss, in the tank loss"
-        elif device.parent == "akavco_drivers":
-            reason = "bench driver"
-        elif plus == minus:
-            reason = "no channel path (varactor or dummy)"
-        elif device.model == "r" and device.value >= TIE_OHM:
-            reason = "tie of a floating net"
-        else:
-            reason = None
-        if reason:
-            left[reason] = left.get(reason, 0) + 1
-            continue
-        if device.parent == "akavco_node_load":
-            group = "mixer loads"
-        elif device.parent == "squarer":
-            group = "squarers"
-        else:
-            group = core_group(device)
-        found.append(Source(device, group, plus, minus))
-    return found, left
 
 
 # ----------------------------------------------------------------------------
@@ -315,9 +229,7 @@ def plain_stage(run):
 
 def variant(run):
     """The core as built, with every source and the I to Q map."""
-    ports = ["ip", "in", "qp", "qn", "vts", "ens", "tes", "bs0", "bs1", "bs2", "vdd", "vdrv", "vmix"]
-    devices = netlist.flatten(run.cells(), "akavco_core_fixture", ports, "xfix")
-    sources, left = sources_of(devices)
+    sources, left = sources_of(fixture_devices(run))
     log(f"core: {len(sources)} noise sources; left out " +
         ", ".join(f"{count} {reason}" for reason, count in sorted(left.items())))
     nodes = {node for s in sources for node in (s.plus, s.minus) if node not in AC_GROUND}
@@ -390,9 +302,7 @@ def core_off_noise(run, code, frequency, var, folder):
         raise BenchError(f"the core-off noise run printed no zoff or onoise_spectrum; see {folder}")
     counted = 0.0
     for source in var.sources:
-        device = source.device
-        key = (f"{device.vector}_idid" if source.kind == "mos" else
-               device.vector if source.kind == "rppd" else f"r.{device.path}").lower()
+        key = noise_key(source)
         if key not in values:
             raise BenchError(f"the core-off noise run has no onoise_{key}")
         counted += values[key] ** 2

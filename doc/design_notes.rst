@@ -1574,3 +1574,42 @@ each with the estimate that could be made.
   running bias.
 - The bench's drivers of en, test_en and the band pins, and the mixer's
   source and drain at vmix, which is ideal.
+
+7. Second core
+==============
+
+7.1 Noise breakdown of the first core
+-------------------------------------
+
+The ``noise`` bench breaks its Leeson estimate down by group from ngspice's
+per-device ``.noise`` output at the tank's peak, with the core at its
+operating point. Each device's own total is summed as a power, so the shares
+add up to the whole output noise, and the bench stops when they miss it by
+more than 1% or when more than 1% comes from devices in no group. The table
+below gives the first core at typical (``signoff sim signoff/akavco.toml noise
+--corner typical``, schematic in ``build/dev/noise_sch``, extracted core in
+``build/dev/noise_ext``).
+
+===================== ========= =========
+Group                 Schematic Extracted
+===================== ========= =========
+Lag network            66.8%     63.0%
+Cross-coupled pairs    16.6%     18.4%
+Coupling pairs         12.8%     14.2%
+Inductors               3.1%      3.5%
+Band bank               0.2%      0.3%
+Mixer loads             0.2%      0.3%
+Squarers                0.2%      0.3%
+Tails, varactors        under 0.01%
+Noise factor            59.8      43.0
+Signal power, I tank    37.9 uW   46.4 uW
+Loaded Q                24.2      20.9
+Estimate at 100 kHz     -100.2    -101.4 dBc/Hz
+===================== ========= =========
+
+The four lag resistors give 14.5 to 18.9% each. The tails give almost nothing
+because their noise is common to both sides of a pair at the balanced
+operating point. The inductors give 1.8 times the tank's own 4kT/Rp on the
+schematic, because the Q tank's inductors reach the I tank through the
+coupling at the operating point (1.9% of the noise against 1.4% from the I
+tank's own).
