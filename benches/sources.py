@@ -35,22 +35,34 @@ class Source:
 
 
 def core_group(device):
-    """Group of a core device by what its terminals connect to."""
+    """Group of a core device by what its terminals connect to.
+
+    A pair device with its drain and gate on one stage's tank is cross-coupled,
+    and with its gate on the other stage's tank, or on a lag node (gqp, gin,
+    and so on), it couples. Sources and tails are s and t nodes of either
+    stage (si, sci, scia, tcq, ...).
+    """
     local = device.local
     names = set(local.values())
-    gates = {"gqp", "gqn", "gin", "gip"}
-    tails = {"si", "sq", "ti", "tq", "sci", "scq", "tci", "tcq", "enx", "enb"}
+    stage = {"ip": "i", "in": "i", "qp": "q", "qn": "q"}
+
+    def gate_node(name):
+        return re.fullmatch(r"g[iq][pn]", name) is not None
+
+    def tail_node(name):
+        return re.fullmatch(r"(s|t)c?[iq]\w*|en[xb]", name) is not None
+
     if device.parent in ("qvco_bank", "qvco_bit") or any(
             re.match(r"(xbk|mid|dt$|db$|b\d(on|b)$)", name) for name in names):
         return "band bank"
-    if device.model.startswith("sg13_lv"):
-        if local["d"] in TANK and local["g"] in TANK:
-            return "cross-coupled pairs"
-        if local["d"] in TANK and local["g"] in gates:
+    if device.model.startswith("sg13_lv") and local["d"] in TANK:
+        if local["g"] in TANK:
+            return "cross-coupled pairs" if stage[local["g"]] == stage[local["d"]] else "coupling pairs"
+        if gate_node(local["g"]):
             return "coupling pairs"
-    if device.model == "rppd" and names & set(TANK) and names & gates:
+    if device.model == "rppd" and names & set(TANK) and any(gate_node(name) for name in names):
         return "lag network"
-    if names & tails:
+    if any(tail_node(name) for name in names):
         return "tails"
     raise BenchError(f"{device.path} ({device.model}, {local}) fits no noise group")
 
