@@ -341,17 +341,34 @@ def mean_over(wave, name, start, stop):
 # ----------------------------------------------------------------------------
 # Gate-drain, gate-source and drain-source of every pair device and tail
 # switch, both banks' switches and pull-downs, and each varactor's gate to
-# well. Terminals are (drain, gate, source) node names inside the core.
+# well. Pair devices are read from the core's netlist as (drain, gate, source)
+# node names inside the core, the source None where it is ground.
 
-PAIRS = {
-    "cross_i":  [("ip", "in", "si"), ("in", "ip", "si")],
-    "couple_i": [("ip", "gqp", "sci"), ("in", "gqn", "sci")],
-    "cross_q":  [("qp", "qn", "sq"), ("qn", "qp", "sq")],
-    "couple_q": [("qp", "gin", "scq"), ("qn", "gip", "scq")],
-    "tail_switch": [("ti", "enx", None), ("tci", "enx", None), ("tq", "enx", None),
-                    ("tcq", "enx", None)],
-}
 PORTS = {"ip", "in", "qp", "qn"}
+GROUND = {"0", "gnd", "vss"}
+
+
+def pair_devices(run):
+    from . import sources
+    pairs = {}
+    for device in sources.fixture_devices(run):
+        local = device.local
+        if not device.model.startswith("sg13_lv") or not device.path.startswith("xfix.xcore."):
+            continue
+        group = sources.device_group(device)
+        stage = "i" if local["d"] in ("ip", "in") else "q"
+        if group == "cross-coupled pairs":
+            key = f"cross_{stage}"
+        elif group == "coupling pairs":
+            key = f"couple_{stage}"
+        elif local["g"] == "enx" and local["d"].startswith("t"):
+            key = "tail_switch"
+        else:
+            continue
+        pairs.setdefault(key, []).append((local["d"], local["g"], None if local["s"] in GROUND else local["s"]))
+    if sorted(pairs) != ["couple_i", "couple_q", "cross_i", "cross_q", "tail_switch"]:
+        raise BenchError(f"pair devices found in the groups {sorted(pairs)} only")
+    return pairs
 
 
 def stress_terms(run):
@@ -364,7 +381,7 @@ def stress_terms(run):
         return a if b is None else f"{a}-{b}"
 
     terms = {}
-    for group, devices in PAIRS.items():
+    for group, devices in pair_devices(run).items():
         terms[group] = []
         for drain, gate, source in devices:
             d, g, s = node(drain), node(gate), node(source)

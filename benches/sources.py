@@ -120,7 +120,7 @@ FIXTURE_PORTS = ["ip", "in", "qp", "qn", "vts", "ens", "tes", "bs0", "bs1", "bs2
 
 def fixture_devices(run):
     """Every kit device and plain element of the core fixture, flattened as ngspice names them."""
-    return netlist.flatten(run.cells(), "akavco_core_fixture", FIXTURE_PORTS, "xfix")
+    return netlist.flatten(run.cells(kind="core"), "akavco_core_fixture", FIXTURE_PORTS, "xfix")
 
 
 def noise_key(source):
