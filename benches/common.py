@@ -42,7 +42,6 @@ NODES = list(oscillation.NODES)
 # cycle after I, so the I-leading mode starts near its final amplitude.
 RUN_KICK = 0.5e-9
 RUN_KICK_V = 0.3
-NODE_CAP = 1.55e-12
 FIRST_NS = 10e-9
 
 # Short runs cap the trapezoidal step at 50 ps, and their frequency carries
@@ -194,8 +193,21 @@ def enabled(run, code, vtune):
         f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
 
 
-def running_kicks():
-    charge = RUN_KICK_V * NODE_CAP
+def node_capacitance(run):
+    """Capacitance that tunes the netlist's inductor half to 403 MHz, the node's as the tank runs."""
+    if getattr(run, "node_cap", None) is None:
+        from .netlist import flatten
+        ports = ["ip", "in", "qp", "qn", "vts", "ens", "tes", "bs0", "bs1", "bs2", "vdd", "vdrv", "vmix"]
+        halves = {device.value for device in flatten(run.cells(kind="core"), "akavco_core_fixture", ports, "xfix")
+                  if device.model == "l" and device.parent == "akavco_inductor"}
+        if len(halves) != 1:
+            raise BenchError(f"the tank's inductor halves are {sorted(halves)}, not one value")
+        run.node_cap = 1 / ((2 * np.pi * TARGET_HZ) ** 2 * halves.pop())
+    return run.node_cap
+
+
+def running_kicks(run):
+    charge = RUN_KICK_V * node_capacitance(run)
     quarter = 0.25 / TARGET_HZ
     return [kick("irun_i", "ip", "in", charge, RUN_KICK),
             kick("irun_q", "qp", "qn", charge, RUN_KICK + quarter)]
@@ -218,7 +230,7 @@ def fixture(run, code, vtune, en, test_en, vdd_tank=None, running=False, kind=No
     ]
     lines += [f"vb{bit} bs{bit} 0 {value * vdd}" for bit, value in enumerate(bits(code))]
     if running:
-        lines += running_kicks()
+        lines += running_kicks(run)
     kind = kind or run.kind
     outputs = " div_out order_out" if kind == "macro" else ""
     lines += ["", f"xfix ip in qp qn vts ens tes bs0 bs1 bs2{outputs} vdd vdrv vmix "

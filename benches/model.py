@@ -12,8 +12,9 @@ import numpy as np
 
 from measure import oscillation
 
+from . import sources
 from .common import (ENABLE, ROOT, BenchError, NODES, bits, enabled, figure, fixture, log, main,
-                     nearest_band, transient)
+                     nearest_band, short_frequency, transient)
 
 FREQUENCY = 403e6
 OMEGA = 2 * math.pi * FREQUENCY
@@ -33,29 +34,33 @@ DRIVE_STEP = "20p"
 # it within 0.01% of a 10 ps run at an 80 ps cap.
 CORE_STEP = "80p"
 
+# The model's tuning gain is judged between these two tuning voltages
+GAIN_VTUNE = (0.3, 0.9)
+
 VARACTOR_VOLTS = np.round(np.arange(-0.6, 2.0001, 0.05), 3)
 LOAD_VOLTS = np.round(np.arange(0.4, 2.0001, 0.05), 3)
 
-CELL = ROOT / "cells/qvco_core.spice"
 MODEL = ROOT / "model/akavco_model.sv"
 RUN_BENCH = ROOT / "benches/model/model_run_tb.sv"
 
 
 # ----------------------------------------------------------------------------
-# Devices read from the core's schematic
+# Varactors of the netlist under test
 # ----------------------------------------------------------------------------
+# The extraction writes pre_layout=0, which shortens the varactor's charge
+# length, so each varactor is characterised as the netlist under test gives it.
 
-def schematic_devices():
-    """Varactor instance parameters and their count on ip."""
-    lines = [line.split() for line in CELL.read_text().splitlines()
-             if line and not line.startswith(("*", "."))]
-    varactors = [words for words in lines if words[0].startswith("xv") and words[2] == "ip"]
+def netlist_varactors(run):
+    """Varactor instance parameters on ip and their count."""
+    varactors = [device for device in sources.fixture_devices(run) if device.model == "sg13_lv_pmos"
+                 and sources.device_group(device) == "varactors" and device.local["g"] == "ip"]
     if not varactors:
-        raise BenchError(f"no varactor on ip in {CELL}")
-    shapes = {" ".join(words[5:]) for words in varactors}
+        raise BenchError("no varactor on ip in the netlist")
+    shapes = {" ".join(f"{key}={value}" for key, value in sorted(device.params.items()))
+              for device in varactors}
     if len(shapes) != 1:
         raise BenchError(f"the varactors on ip differ: {shapes}")
-    return len(varactors), shapes.pop()
+    return len(varactors), f"{varactors[0].model} {shapes.pop()}"
 
 
 # ----------------------------------------------------------------------------
@@ -210,7 +215,7 @@ def driven_admittance(run, code, amplitude, q_driven):
 # ----------------------------------------------------------------------------
 
 def parameters(run, code, amplitude):
-    count, varactor = schematic_devices()
+    count, varactor = netlist_varactors(run)
     ac = read_core(run.simulate("model_core", core_deck(run), kind="driven"))
     impedance, var_table, load_table = read_blocks(
         run.simulate("model_blocks", block_deck(run, varactor)))
@@ -321,6 +326,19 @@ def bench(run):
     write_parameters(params_file, run, params, c_rest, var_table, load_table)
     model = run_model(run, params_file, code, VTUNE)
 
+    # tuning gain of the transistors' short runs against the model's
+    low, high = GAIN_VTUNE
+    core_gain = (short_frequency(run, code, high, "gain_high") -
+                 short_frequency(run, code, low, "gain_low")) / (high - low)
+    model_gain = (run_model(run, params_file, code, high)["model_f_hz"] -
+                  run_model(run, params_file, code, low)["model_f_hz"]) / (high - low)
+    gain_error = 100 * (model_gain / core_gain - 1)
+    log(f"model gain {model_gain / 1e6:.2f} MHz/V against the core's {core_gain / 1e6:.2f} MHz/V "
+        f"from {low} to {high} V: {gain_error:+.2f}%")
+
+    # the model's tank at vtune 0.6 V, whose resonance the mode runs beside
+    f_lc = 1 / (2 * math.pi * math.sqrt(params["l_p"] * model["model_tank_pf"] * 1e-12))
+
     error = 100 * (model["model_f_hz"] - core.frequency) / core.frequency
     log(f"model {model['model_f_hz'] / 1e6:.3f} MHz against the core's "
         f"{core.frequency / 1e6:.3f} MHz at code {code}: {error:+.3f}%")
@@ -341,6 +359,12 @@ def bench(run):
     figure("node_driven_pf", extra["c_driven"] * 1e12)
     figure("model_tank_pf", model["model_tank_pf"])
     figure("model_m", model["model_m"])
+    figure("f_lc_mhz", f_lc / 1e6, 6)
+    figure("f_less_f_lc_mhz", (core.frequency - f_lc) / 1e6)
+    figure("core_gain_mhz_v", core_gain / 1e6)
+    figure("model_gain_mhz_v", model_gain / 1e6)
+    figure("gain_error_signed_pct", gain_error)
+    figure("gain_error_pct", abs(gain_error))
 
 
 if __name__ == "__main__":

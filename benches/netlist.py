@@ -3,7 +3,7 @@
 # ============================================================================
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 GROUND = {"0", "gnd", "vss"}
 
@@ -32,6 +32,7 @@ class Device:
     local: dict        # terminal name to the node name in its own subcircuit
     parent: str        # subcircuit that holds the instance
     value: float = 0.0
+    params: dict = field(default_factory=dict)   # instance parameters as written
 
     @property
     def vector(self):
@@ -117,8 +118,10 @@ def flatten(text, top, ports, prefix):
                     names = KIT[model]
                     if len(terminals) != len(names):
                         raise NetlistError(f"{child}: {model} takes {len(names)} nodes")
+                    params = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
                     devices.append(Device(child, model, {t: net(n) for t, n in zip(names, terminals)},
-                                          {t: n.lower() for t, n in zip(names, terminals)}, name))
+                                          {t: n.lower() for t, n in zip(names, terminals)}, name,
+                                          params=params))
                 elif model in cells:
                     walk(model, [net(n) for n in terminals], child)
                 # standard cells and other kit parts are left to the caller

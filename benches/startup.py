@@ -9,7 +9,7 @@ import numpy as np
 from measure import modes, oscillation
 
 from . import sources
-from .common import (ENABLE, NODE_CAP, BenchError, NODES, enabled, figure, fixture, kick,
+from .common import (ENABLE, BenchError, NODES, enabled, figure, fixture, kick, node_capacitance,
                      log, main, nearest_band, report_stress, stress_control, stress_vectors,
                      transient)
 
@@ -32,7 +32,7 @@ SEED_STEP = "20p"
 def seeded_mode(run, code, frequency, seeded):
     quarter = 0.25 / frequency
     first, second = (("ip", "in"), ("qp", "qn")) if seeded == "lead" else (("qp", "qn"), ("ip", "in"))
-    charge = SEED_V * NODE_CAP
+    charge = SEED_V * node_capacitance(run)
     body = fixture(run, code, 0.6, run.vdd, 0) + "\n" + "\n".join([
         kick("iseed1", *first, charge, SEED_AT), kick("iseed2", *second, charge, SEED_AT + quarter)])
     label = f"mode_{seeded}"
