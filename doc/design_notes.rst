@@ -1613,3 +1613,51 @@ operating point. The inductors give 1.8 times the tank's own 4kT/Rp on the
 schematic, because the Q tank's inductors reach the I tank through the
 coupling at the operating point (1.9% of the noise against 1.4% from the I
 tank's own).
+
+7.2 Growth rates of the two modes
+---------------------------------
+
+The start-up bench seeds each mode from the operating point with 100 uV on
+each tank, the second tank a quarter cycle after the first, and reads the
+poles of the I and Q differential voltages by the matrix pencil while both
+stay under 40 mV. The largest pole near the running frequency is the seeded
+mode, and its Q residue must lie a quarter cycle behind (I leading) or ahead
+of its I residue. Both runs also show the other mode's pole, and the two runs
+agree on both to within 0.5%. An envelope fit of the two modes' projections
+was tried first and dropped, because the I-leading part in the run seeded
+with Q leading overtook the seeded mode after 3 to 4 cycles at fast_hot, too
+few to fit. The first core on the extracted netlist reads the following
+(``signoff sim build/dev/dev.toml`` in ``build/dev/modes_*``, a development
+copy of the bench, and ``build/dev/startup_sc``).
+
+=========== =============== ============= ======= ==================
+Corner      I leading       Q leading     Ratio   Small-signal modes
+=========== =============== ============= ======= ==================
+typical     247.4 per us    67.0 per us   3.69    422.1, 378.5 MHz
+slow_cold   203.4 per us    49.5 per us   4.11    412.2, 376.6 MHz
+fast_hot    273.1 per us    78.7 per us   3.47    423.3, 373.3 MHz
+=========== =============== ============= ======= ==================
+
+On the schematic at typical the ratio is only 2.01 (233.1 and 116.2 per us,
+code 7), so the extraction's wiring at the lag nodes adds to the lag. The
+first core's coupling devices cut off over every cycle (least current
+0.06 pA at slow_cold), as a switching pair does.
+
+7.3 Model tuning gain 4 to 10% steep
+------------------------------------
+
+The model's tuning gain between vtune 0.3 and 0.9 V was 9 to 11% steeper
+than the extracted core's (at typical, code 4, 33.2 against 30.5 MHz/V from
+the last model parameters). A varactor driven by a 0.5 V sinusoid gave the
+same large-signal capacitance as the model's describing integral over the
+small-signal C-V table to within 0.1%, and the recorded tank waveform, with
+its 1.4 to 4.3% second harmonic, moved the varactor's swing by only 2%. The
+core driven at the settled amplitude (the model bench's driven fixture)
+changed by 147.5 fF a node from vtune 0.3 to 0.9 V against the model's
+155.4 fF. The cause is the kit's ``pre_layout`` switch: the schematic's
+varactors take its default of 1, the extraction writes 0, and 0 shortens the
+PSP charge length (``dlq``) by 30 nm, so the drawn varactor's swing is 5.4%
+smaller (147.0 fF for the merged 75 um varactor against 3 x 51.8 fF). The
+model bench now characterises the varactor from the netlist under test, and
+the model's gain error fell to +4.0%, +3.8% and +3.3% at typical, slow_cold
+and fast_hot (``build/dev/model_*``). Row ``model_gain`` holds it at 5%.
