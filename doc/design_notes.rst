@@ -1623,7 +1623,7 @@ poles of the I and Q differential voltages by the matrix pencil while both
 stay under 40 mV. The largest pole near the running frequency is the seeded
 mode, and its Q residue must lie a quarter cycle behind (I leading) or ahead
 of its I residue. Both runs also show the other mode's pole, and the two runs
-agree on both to within 0.5%. An envelope fit of the two modes' projections
+agree on both to within 1.5%. An envelope fit of the two modes' projections
 was tried first and dropped, because the I-leading part in the run seeded
 with Q leading overtook the seeded mode after 3 to 4 cycles at fast_hot, too
 few to fit. The first core on the extracted netlist reads the following
