@@ -60,7 +60,7 @@ def workers():
 # each node's sensitivity is its image's a quarter cycle later.
 
 CORE_CYCLE = [("si", "sq"), ("ti", "tq"), ("sci", "scq"), ("tci", "tcq"),
-              ("gqp", "gin", "gqn", "gip")]
+              ("gqp", "gin", "gqn", "gip"), ("scip", "scqp", "scin", "scqn")]
 SITE_CYCLE = ("ip", "qp", "in", "qn")
 
 
@@ -119,7 +119,7 @@ def check_twins(sources):
 def orbits(nodes):
     """Each node's (representative, quarter cycles from it), checking the map closes."""
     placed = {}
-    for node in sorted(nodes, key=lambda name: (0 if re.search(r"(^ip$|xtip|xsqip|sqip|xbki|\.(si|ti|sci|tci|gqp)$)", name)
+    for node in sorted(nodes, key=lambda name: (0 if re.search(r"(^ip$|xtip|xsqip|sqip|xbki|\.(si|ti|sci|tci|gqp|scip)$)", name)
                                                  else 1, name)):
         if node in placed:
             continue
@@ -220,7 +220,8 @@ def plain_stage(run):
         if len(words) < 6 or not words[0].lower().startswith("x") or "sg13_lv_nmos" not in words:
             continue
         drain, gate = words[1].lower(), words[2].lower()
-        if (drain in ("qp", "qn") and gate in ("qp", "qn")) or (drain in TANK and gate in gates):
+        crossed = drain in TANK and gate in TANK and (drain[0] != gate[0])
+        if (drain in ("qp", "qn") and gate in ("qp", "qn")) or (drain in TANK and gate in gates) or crossed:
             replace[line] = f"* {words[0]} left out for the plain LC stage"
     if len(replace) != 6:
         raise BenchError(f"found {len(replace)} Q pair and coupling devices to leave out, not 6")

@@ -56,7 +56,8 @@ def netlist_varactors(run):
                  and sources.device_group(device) == "varactors" and device.local["g"] == "ip"]
     if not varactors:
         raise BenchError("no varactor on ip in the netlist")
-    shapes = {" ".join(f"{key}={value}" for key, value in sorted(device.params.items()))
+    shapes = {" ".join(f"{key}={value:.6g}" if isinstance(value, float) else f"{key}={value}"
+                       for key, value in sorted(device.params.items()))
               for device in varactors}
     if len(shapes) != 1:
         raise BenchError(f"the varactors on ip differ: {shapes}")

@@ -32,7 +32,7 @@ class Device:
     local: dict        # terminal name to the node name in its own subcircuit
     parent: str        # subcircuit that holds the instance
     value: float = 0.0
-    params: dict = field(default_factory=dict)   # instance parameters as written
+    params: dict = field(default_factory=dict)   # instance parameters, numbers where they are
 
     @property
     def vector(self):
@@ -58,19 +58,21 @@ def lines_of(text):
 
 
 def subcircuits(text):
+    """Each subcircuit's ports, body lines and parameter defaults as written."""
     found, current = {}, None
     for line in lines_of(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             ports = [word.lower() for word in words[2:] if "=" not in word]
-            current = (words[1].lower(), ports, [])
+            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            current = (words[1].lower(), ports, [], defaults)
             found[current[0]] = current
         elif head == ".ends":
             current = None
         elif current is not None and not head.startswith("."):
             current[2].append(line)
-    return {name: (ports, body) for name, ports, body in found.values()}
+    return {name: (ports, body, defaults) for name, ports, body, defaults in found.values()}
 
 
 def value_of(word):
@@ -82,6 +84,32 @@ def value_of(word):
     return float(match[1]) * scale.get(match[2] or "", 1.0)
 
 
+def evaluate(word, scope):
+    """A parameter's value: a number, or a {expression} of numbers and names in scope."""
+    word = word.strip()
+    if not (word.startswith("{") and word.endswith("}")):
+        return value_of(word)
+    expression = re.sub(r"\b([0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])\b",
+                        lambda match: repr(value_of(match[0])), word[1:-1].lower())
+    names = set(re.findall(r"(?<![\w.])[a-z_]\w*", expression))
+    if names - set(scope):
+        raise NetlistError(f"{word}: no value for {sorted(names - set(scope))}")
+    return float(eval(expression, {"__builtins__": {}}, dict(scope)))
+
+
+def parameters(words, scope):
+    """Values of the name=value words; a value that is no number is kept as written."""
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, text = word.lower().split("=", 1)
+            try:
+                values[key] = evaluate(text, scope)
+            except NetlistError:
+                values[key] = text
+    return values
+
+
 def flatten(text, top, ports, prefix):
     """Kit devices and plain R, C and L elements below subcircuit top.
 
@@ -90,10 +118,12 @@ def flatten(text, top, ports, prefix):
     cells = subcircuits(text)
     devices = []
 
-    def walk(name, nets, path):
+    def walk(name, nets, path, given):
         if name not in cells:
             raise NetlistError(f"no subcircuit {name}")
-        formal, body = cells[name]
+        formal, body, defaults = cells[name]
+        scope = parameters([f"{key}={value}" for key, value in defaults.items()], {})
+        scope.update(given)
         if len(formal) != len(nets):
             raise NetlistError(f"{name} has {len(formal)} ports, given {len(nets)}")
         mapping = dict(zip(formal, nets))
@@ -118,17 +148,16 @@ def flatten(text, top, ports, prefix):
                     names = KIT[model]
                     if len(terminals) != len(names):
                         raise NetlistError(f"{child}: {model} takes {len(names)} nodes")
-                    params = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
                     devices.append(Device(child, model, {t: net(n) for t, n in zip(names, terminals)},
                                           {t: n.lower() for t, n in zip(names, terminals)}, name,
-                                          params=params))
+                                          params=parameters(line.split(), scope)))
                 elif model in cells:
-                    walk(model, [net(n) for n in terminals], child)
+                    walk(model, [net(n) for n in terminals], child, parameters(line.split(), scope))
                 # standard cells and other kit parts are left to the caller
             elif letter in "rcl":
                 devices.append(Device(f"{path}.{instance}", letter,
                                       {"p": net(words[1]), "n": net(words[2])},
                                       {"p": words[1].lower(), "n": words[2].lower()}, name,
                                       value_of(words[3])))
-    walk(top.lower(), [port.lower() for port in ports], prefix)
+    walk(top.lower(), [port.lower() for port in ports], prefix, {})
     return devices

@@ -4,8 +4,12 @@
 
 import os
 import re
+import sys
 
 import pya
+
+sys.path.insert(0, os.getcwd())
+from benches import netlist  # noqa: E402
 
 # klayout -rd schematic=... -rd gds=... -rd png=... redirects a trial run
 SCHEMATIC = globals().get("schematic", "cells/qvco_core.spice")
@@ -41,74 +45,22 @@ REACH = {"xpdy": 0.80, "xsw": 2.00, "xpdx": 0.80}
 # Schematic
 # ----------------------------------------------------------------------------
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def read_subcircuits(path):
-    lines, subcircuits, current = [], {}, None
-    for raw in open(path):
-        raw = raw.split("$")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            nodes = [w for w in words[2:] if "=" not in w]
-            defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
-            current = subcircuits[words[1]] = {"nodes": nodes, "defaults": defaults, "devices": {}}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            current["devices"][words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
-    return subcircuits
-
-
-def evaluate(text, scope):
-    text = text.strip()
-    if text.startswith("{"):
-        expression = text[1:-1]
-        for name, value in scope.items():
-            expression = re.sub(r"\b%s\b" % name, repr(value), expression)
-        expression = re.sub(r"([0-9.]+)([fpnumk])\b", lambda m: repr(number(m.group(0))), expression)
-        return eval(expression)
-    return number(text)
-
-
 def device_table(path):
-    subcircuits = read_subcircuits(path)
+    """Sizes in um and local nodes of every core device; bank devices once, as name and bit."""
+    text = open(path).read()
+    ports = netlist.subcircuits(text)["qvco_core"][0]
     table = {}
-
-    def size(device, scope):
-        values = {}
-        for key in ("w", "l", "ng", "b", "m"):
-            if key in device["params"]:
-                values[key] = evaluate(device["params"][key], scope)
+    for device in netlist.flatten(text, "qvco_core", ports, "core"):
+        parts = device.path.split(".")[1:]
+        if parts[0] == "xbkq":
+            continue
+        name = parts[0] if len(parts) == 1 else parts[-1] + parts[1][-1]
+        values = {key: device.params[key] for key in ("w", "l", "ng", "b", "m") if key in device.params}
         for key in ("w", "l"):
-            if key in values:
-                values[key] = round(values[key] * 1e6, 4)
-        values["nodes"] = device["nodes"]
-        values["model"] = device["model"]
-        return values
-
-    core = subcircuits["qvco_core"]
-    for name, device in core["devices"].items():
-        if device["model"] != "qvco_bank":
-            table[name] = size(device, {})
-    bit = subcircuits["qvco_bit"]
-    for index, instance in enumerate(subcircuits["qvco_bank"]["devices"].values()):
-        scope = {key: number(value) for key, value in bit["defaults"].items()}
-        scope.update({key: number(value) for key, value in instance["params"].items()})
-        for name, device in bit["devices"].items():
-            table["%s%d" % (name, index)] = size(device, scope)
+            values[key] = round(values[key] * 1e6, 4)
+        values["nodes"] = list(device.local.values())
+        values["model"] = device.model
+        table[name] = values
 
     # only the bank units are drawn as m copies
     for name, values in table.items():
