@@ -177,10 +177,10 @@ def kick(name, plus, minus, charge, start, width=0.1e-9):
     return f"{name} {minus} {plus} pulse(0 {current:g} {start:g} 20p 20p {width - 40e-12:g})"
 
 
-# Real enable edge at 0.1 us with a 10 uV differential kick on I: 8 aC moves
-# ip up and in down by about 5 uV each.
+# Real enable edge at 0.1 us with a 10 uV differential kick on I, which moves
+# ip up and in down by 5 uV each.
 ENABLE = 100e-9
-KICK_CHARGE = 8e-18
+KICK_V = 5e-6
 
 
 def enable_edge(run):
@@ -190,7 +190,7 @@ def enable_edge(run):
 def enabled(run, code, vtune):
     """The fixture at code and vtune, started by the enable edge and its kick on I."""
     return fixture(run, code, vtune, enable_edge(run), 0) + "\n" + \
-        f"ikick in ip pulse(0 {KICK_CHARGE / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
+        f"ikick in ip pulse(0 {KICK_V * node_capacitance(run) / 1e-9:g} {ENABLE:g} 0.1n 0.1n 0.9n)"
 
 
 def node_capacitance(run):

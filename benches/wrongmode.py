@@ -5,7 +5,7 @@
 from measure import oscillation
 
 from .common import (ENABLE, NODES, TARGET_HZ, enable_edge, figure, fixture, kick, log, main,
-                     nearest_band, transient)
+                     nearest_band, node_capacitance, transient)
 
 # The record ends 0.4 us after enable, well inside the rows' 1.5 us. A case
 # passes only when every node has settled before the final window opens, so a
@@ -17,9 +17,9 @@ SETTLE_BY = FINAL[0] - ENABLE
 QUARTER = 0.25 / TARGET_HZ
 
 
-def kicks(case):
-    # 8 aC moves each node by 5 uV, a 10 uV differential kick
-    small, large = 8e-18, 0.8e-15
+def kicks(run, case):
+    # 5 uV a node, a 10 uV differential kick, and 0.5 mV a node for the quarter-cycle case
+    small, large = (volts * node_capacitance(run) for volts in (5e-6, 0.5e-3))
     if case == "q_positive":
         return [kick("ikq", "qp", "qn", small, KICK)]
     if case == "q_negative":
@@ -31,7 +31,7 @@ def kicks(case):
 
 
 def final_lag(run, code, case):
-    body = fixture(run, code, 0.6, enable_edge(run), 0) + "\n" + "\n".join(kicks(case))
+    body = fixture(run, code, 0.6, enable_edge(run), 0) + "\n" + "\n".join(kicks(run, case))
     run.simulate(case, body + "\n" + transient(STOP, NODES, f"{case}.txt", maxstep="80p"),
                  [f"{case}.txt"])
     wave = run.waveform(f"{case}.txt", NODES, STOP)

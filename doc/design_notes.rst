@@ -1661,3 +1661,90 @@ smaller (147.0 fF for the merged 75 um varactor against 3 x 51.8 fF). The
 model bench now characterises the varactor from the netlist under test, and
 the model's gain error fell to +4.0%, +3.8% and +3.3% at typical, slow_cold
 and fast_hot (``build/dev/model_*``). Row ``model_gain`` holds it at 5%.
+
+7.4 Attempts on the coupling's phase shift
+------------------------------------------
+
+Three ways of shifting the coupling's phase were sized on the schematic at
+typical with the first core's 100 nH tank, each as its own attempt with the
+``noise`` bench's method and the start-up bench's growth rates (development
+configurations in ``build/dev/trials``, one folder an attempt, every run
+listed there with its figures). The core current was held at 0.55 mA or
+less, so that the inductance step of section 7.5 stays within 1.0 mA. The
+table gives each attempt's final circuit at typical, the mode ratio at its
+worst corner and the phase error over 20 mismatch seeds (mean and 3 sigma).
+
+==================== ============ ============== ============== ==============
+Attempt              First core   1. RC lag      2. Capacitive  3. Lower m
+                                  re-sized       degeneration   with the lag
+==================== ============ ============== ============== ==============
+Noise factor F       59.8         9.34           5.22           5.58
+Loaded Q             24.2         18.0           24.6           24.1
+Signal power         37.9 uW      47.2 uW        35.8 uW        37.8 uW
+Leeson estimate      -100.2       -106.9         -110.9         -110.7 dBc/Hz
+Mode ratio, worst    2.01 (typ)   2.18 (ff)      2.37 (ff)      2.66 (typ)
+Growth, I leading    233 per us   120 to 151     95 to 104      75 to 81
+Phase error, 3 sigma -1.1 to 1.4  -1.20 to 1.12  -2.90 to 3.06  -1.81 to 1.45
+Core current         0.494 mA     0.499 mA       0.381 mA       0.385 mA
+f less core-off f_LC +0.33%       +0.16%         -3.14%         -2.57%
+Coupling ratio m     0.79         1.39           2.0 (split)    0.54
+==================== ============ ============== ============== ==============
+
+Attempt 1 keeps the lag with a 45 fF cap_cmim at each coupling gate and a
+5.5 kohm resistor (38 degrees), a 5.5/0.3 um cross-coupled pair and 1/0.5 um
+coupling devices at high overdrive. The cap_cmim loads the tank while the
+core is off too, so the loaded Q fell to 18, and the attempt held the mode
+above the core-off f_LC, which cost it the lower-noise sizes it had found
+first (F 7.3, -108.7 dBc/Hz, 0.9% below). Attempt 2 puts each coupling device
+on its own 11 kohm tail with 25.6 fF between the pair's sources (about
+45 degrees of lead) and exchanges the couplings' gates. Its noise is the
+lowest, but the weak, switching coupling turns the quadrature by 0.87 degrees
+for each fF of tank mismatch, so its phase error reaches 3.06 degrees against
+the specification's 4, and its mode runs 3% under f_LC, which reverses the
+band and trim rules. Attempt 3 keeps the first core's topology with long
+devices: a 4/1 um cross-coupled pair at 2.4 times the tank loss, 1.5/2 um
+coupling devices at 0.54 of the pair's current and a 12.4 kohm lag against
+their 27 fF gates (about 50 degrees with the channel's own). Its noise comes
+from the cross-coupled pairs (41.8%), the lag (23.5%), the inductors
+(16.8%) and the coupling pairs (13.7%).
+
+In every attempt the lowest F came from less small-signal gain, not from
+the phase-shift network alone. The noise factor counts the Q stage's noise at
+the I tank through the coupling, weighted by the square of the coupling over
+the net excess conductance, so a pair with no excess gain raised F (27.8 in
+attempt 2's second trial, where the Q-leading mode decayed). The long
+channels and the varactors at full swing add capacitance only while the core
+runs, so each low-gain attempt runs below the core-off tank peak even with a
+lag. In attempt 3 the running core with its couplings' drains moved to vdd
+ran at 403.57 MHz against 403.55 MHz as a QVCO, so the lag still holds the
+mode at its own running LC frequency, where the first core ran 1.8% above it.
+
+Attempt 3 was chosen: its estimate is within 0.2 dB of attempt 2's, its
+phase error and mode ratio keep margin at every corner, and it keeps the
+first core's topology, frequency sense, band rule and floorplan. Its lag
+capacitance is the coupling gates' own, which the core-off tank run does not
+see (attempt 1's trial with a 3.6/2 um gate and no cap_cmim read Q 23.6
+against 17.8 for the same lag in cap_cmim), so the choice was also judged by
+the large-signal estimate of section 6 (section 7.6).
+
+7.6 The attempts by the large-signal estimate
+---------------------------------------------
+
+The two lowest attempts were run through the ISF bench of section 6 at
+typical on the schematic with the 100 nH tank (``signoff sim ... isf
+--schematic`` with four workers each, ``build/dev/isf_mixed`` and
+``build/dev/isf_degeneration``). Both read -114.8 dBc/Hz at 100 kHz, 3.7 dB
+under the first core's -111.1 dBc/Hz on the schematic, with effective noise
+factors of 2.82 (attempt 3) and 2.33 (attempt 2). In attempt 3 the tank loss
+gives 27.8% of the noise, the cross-coupled pairs 22.2%, the coupling pairs
+21.5%, the tails 14.8% and the lag only 3.4%, because the coupling devices
+conduct least while their gate noise matters most. Attempt 2's tails give
+32.4%, most of it from the four coupling tails. The flicker estimate is
+-125.8 dBc/Hz (corner 8.0 kHz) for attempt 3 and -129.2 dBc/Hz (3.6 kHz) for
+attempt 2, against the first core's -116.8 dBc/Hz at 45 kHz on the extracted
+core, because the long coupling channels carry little flicker noise. The
+method's checks held in both runs: the plain stage with cap_cmim in place of
+its varactors read 0.29 and 0.06 dB above Leeson's figure, and the step was
+linear to 0.19 and 0.15%. The two estimates agree on the choice: attempt 3
+loses 0.2 dB to attempt 2 by the specification's method and nothing by the
+large-signal one. The runs took 3,836 and 3,729 CPU s.
