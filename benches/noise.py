@@ -151,6 +151,9 @@ def bench(run):
     figure("tank_q", q_loaded)
     figure("rp_diff_ohm", r_parallel)
     figure("noise_factor", factor)
+    figure("swing_diff_v", swing)
+    figure("signal_power_uw", power * 1e6)
+    figure("f_tank_mhz", f_tank / 1e6, 6)
     figure("pn_100k_dbc_hz", leeson)
     for group in BREAKDOWN:
         figure(f"share_{group.replace(' ', '_').replace('-', '_')}_pct", 100 * groups[group], 3)

@@ -15,62 +15,66 @@ xenx_p  enx  enb  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=
 * ----------------------------------------------------------------------------
 * I stage
 * ----------------------------------------------------------------------------
-* cross-coupled pair: gm well above the loaded tank loss at slow_cold, L 0.2 for matching
-xm1   ip  in   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-xm2   in  ip   si   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-* Tail sets about 125 uA at typical, rppd so no tail device adds flicker noise.
-* 40% longer than the first cut to hold the swing at fast_hot inside the varactor's
-* oxide rating at vtune 0.2 V.
-xrti  si  ti   vss  rppd w=1u l=21u b=0
+* Cross-coupled pair: L 1 um holds gm near 0.76 mS at 120 uA a device, about
+* 2.4 times the tank loss, because excess gm here is channel noise.
+xm1   ip  in   si   vss sg13_lv_nmos w=8u   l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
+xm2   in  ip   si   vss sg13_lv_nmos w=8u   l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
+* Tail sets about 230 uA at typical, rppd so no tail device adds flicker noise.
+* Its length holds the fast_hot swing under 0.53 V, the varactor's oxide limit.
+xrti  si  ti   vss  rppd w=2u l=19.2u b=0
 * enable switch: 20 mV drop at full current
-xsti  ti  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
+xsti  ti  enx  vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
 
-* coupling pair, driven by Q through the lag network
-xm3   ip  gqp  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-xm4   in  gqn  sci  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-* tail for 0.8 of the core current
-xrtci sci tci  vss  rppd w=1u l=26.6u b=0
-xstci tci enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
+* Coupling pair, driven by Q through the lag network. L 2 um keeps gm near
+* 0.24 mS at 63 uA a device, so the pair and its gate resistors add little
+* noise, and its 54 fF gate lets the lag resistor stay small.
+xm3   ip  gqp  sci  vss sg13_lv_nmos w=3u l=2u ng=2 as=0.87p ad=0.44p ps=7.2u pd=3.6u
+xm4   in  gqn  sci  vss sg13_lv_nmos w=3u l=2u ng=2 as=0.87p ad=0.44p ps=7.2u pd=3.6u
+* tail for 0.54 of the core current
+xrtci sci tci  vss  rppd w=2u l=24.8u b=0
+xstci tci enx  vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
 
-* Coupling lag: the series resistor against the coupling gate gives about 25 degrees
-* of lag at 403 MHz, so the mode with I leading Q needs the least gain and wins.
-xrlqp qp  gqp  vss  rppd w=0.5u l=15u b=0
-xrlqn qn  gqn  vss  rppd w=0.5u l=15u b=0
+* Coupling lag: 6.2 kohm against the coupling gate lags 40 degrees at
+* 403 MHz, and the long channel adds about 10 more. The mode with I leading Q
+* then grows 2.6 times as fast as the other.
+xrlqp qp  gqp  vss  rppd w=1u l=24.2u b=0
+xrlqn qn  gqn  vss  rppd w=1u l=24.2u b=0
 
 * ----------------------------------------------------------------------------
 * Q stage
 * ----------------------------------------------------------------------------
-xm5   qp  qn   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-xm6   qn  qp   sq   vss sg13_lv_nmos w=8u l=0.2u ng=4 as=2.3p ad=2.3p ps=13u pd=13u
-xrtq  sq  tq   vss  rppd w=1u l=21u b=0
-xstq  tq  enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
+xm5   qp  qn   sq   vss sg13_lv_nmos w=8u   l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
+xm6   qn  qp   sq   vss sg13_lv_nmos w=8u   l=1u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
+xrtq  sq  tq   vss  rppd w=2u l=19.2u b=0
+xstq  tq  enx  vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
 
 * coupling from I is crossed (qp driven by in), which sets the quadrature sense
-xm7   qp  gin  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-xm8   qn  gip  scq  vss sg13_lv_nmos w=6u l=0.2u ng=3 as=1.7p ad=1.7p ps=10u pd=10u
-xrtcq scq tcq  vss  rppd w=1u l=26.6u b=0
-xstcq tcq enx  vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=7.2u pd=7.2u
-xrlin in  gin  vss  rppd w=0.5u l=15u b=0
-xrlip ip  gip  vss  rppd w=0.5u l=15u b=0
+xm7   qp  gin  scq  vss sg13_lv_nmos w=3u l=2u ng=2 as=0.87p ad=0.44p ps=7.2u pd=3.6u
+xm8   qn  gip  scq  vss sg13_lv_nmos w=3u l=2u ng=2 as=0.87p ad=0.44p ps=7.2u pd=3.6u
+xrtcq scq tcq  vss  rppd w=2u l=24.8u b=0
+xstcq tcq enx  vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.2u pd=8.6u
+xrlin in  gin  vss  rppd w=1u l=24.2u b=0
+xrlip ip  gip  vss  rppd w=1u l=24.2u b=0
 
 * ----------------------------------------------------------------------------
 * Varactors
 * ----------------------------------------------------------------------------
 * Three separate instances a node, never m copies, so their mismatch averages.
-* 75 um a node puts the steepest slope near 41 MHz/V, inside 45 MHz/V with
-* the most range that the accumulation knee allows.
-xvip1 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvip2 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvip3 vtune ip vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvin1 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvin2 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvin3 vtune in vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqp1 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqp2 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqp3 vtune qp vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqn1 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqn2 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
-xvqn3 vtune qn vtune vtune sg13_lv_pmos w=25u l=0.5u ng=10 as=7.5p ad=7.5p ps=40u pd=40u
+* 150 um a node keeps the first core's share of the node capacitance, whose
+* steepest slope sat near 41 MHz/V with the most range that the accumulation
+* knee allows.
+xvip1 vtune ip vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvip2 vtune ip vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvip3 vtune ip vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvin1 vtune in vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvin2 vtune in vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvin3 vtune in vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqp1 vtune qp vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqp2 vtune qp vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqp3 vtune qp vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqn1 vtune qn vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqn2 vtune qn vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
+xvqn3 vtune qn vtune vtune sg13_lv_pmos w=50u l=0.5u ng=20 as=15p ad=15p ps=80u pd=80u
 
 * ----------------------------------------------------------------------------
 * Band banks
@@ -113,12 +117,14 @@ xcmid mid vss  cap_cmim w=6u l=6u
 * ----------------------------------------------------------------------------
 * Trim
 * ----------------------------------------------------------------------------
-* Centres the I-leading mode, which runs above f_LC. Sized against the
-* extracted layout, whose wiring adds about 130 fF a tank node.
-xctip ip vss cap_cmim w=20.74u l=20.74u
-xctin in vss cap_cmim w=20.74u l=20.74u
-xctqp qp vss cap_cmim w=20.74u l=20.74u
-xctqn qn vss cap_cmim w=20.74u l=20.74u
+* Puts 403 MHz at band code 4 on the schematic, which leaves the lower codes
+* for the extracted wiring (about 130 fF a tank node). The running frequency
+* lies 2.5% below the core-off tank peak, because the long channels and the
+* varactors at full swing add capacitance only while the core runs.
+xctip ip vss cap_cmim w=34.1u l=34.1u
+xctin in vss cap_cmim w=34.1u l=34.1u
+xctqp qp vss cap_cmim w=34.1u l=34.1u
+xctqn qn vss cap_cmim w=34.1u l=34.1u
 .ends qvco_core
 
 * ----------------------------------------------------------------------------
@@ -134,10 +140,10 @@ xbit2 p n b2 mid2 vss qvco_bit nu=4 ws=10u  wd=1u
 * One band bit: two cmim banks and a differential switch
 * ----------------------------------------------------------------------------
 .subckt qvco_bit p n bon mid vss nu=1 ws=2.5u wd=0.5u
-* 5.2 um units give about 38 fF a node each, a 5 MHz step
-xcp  p  x  cap_cmim w=5.2u l=5.2u m={nu}
-xcn  n  y  cap_cmim w=5.2u l=5.2u m={nu}
-* switch: Ron well below the unit reactance for a Q above 40
+* 7.35 um units give about 76 fF a node each, a 5 MHz step
+xcp  p  x  cap_cmim w=7.35u l=7.35u m={nu}
+xcn  n  y  cap_cmim w=7.35u l=7.35u m={nu}
+* switch: Ron well below the unit reactance for a Q near 50
 xsw  x  bon y  vss sg13_lv_nmos w={ws} l=0.13u ng=1 as={ws*0.29e-6} ad={ws*0.29e-6} ps={2*ws+0.6u} pd={2*ws+0.6u}
 * pull-downs hold both sides at vss when on, so the switch sees the full gate drive
 xpdx x  bon vss vss sg13_lv_nmos w={wd} l=0.13u ng=1 as={wd*0.29e-6} ad={wd*0.29e-6} ps={2*wd+0.6u} pd={2*wd+0.6u}

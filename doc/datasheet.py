@@ -767,7 +767,7 @@ def plot_corners(path, table, supply_typical, current_limit, swing_limit):
 
 BLOCK_DIAGRAM = r"""
         vdd (centre taps)                                  vdd (centre taps)
-      L 100n    L 100n                                   L 100n    L 100n
+      L 50n     L 50n                                    L 50n     L 50n
          |        |                                         |        |
   ip o---+--------+---  I tank ------------- Q tank  --------+--------+---o qp
   in o---+  varactors, band bank       varactors, band bank  +------------o qn
@@ -1163,23 +1163,63 @@ def section_corners(inputs, out):
     ])
 
 
+# Measured QVCO of the reference paper, A 1-V 600uA CMOS Fractional-N
+# Synthesizer with External Inductor QVCO for Med Radio Receiver, Tables I
+# and II: phase noise at 100 kHz, QVCO and buffer current, supply
+REFERENCE_PN = -106.0
+REFERENCE_MA = 0.37
+REFERENCE_V = 1.0
+
+NOISE_GROUPS = ("lag network", "cross-coupled pairs", "coupling pairs", "tails", "inductors",
+                "band bank", "varactors", "mixer loads", "squarers", "bench drivers", "other")
+
+
+def fom(phase_noise, frequency_mhz, power_mw):
+    """L - 20 log(f0 / 100 kHz) + 10 log(P / 1 mW)."""
+    return phase_noise - 20 * math.log10(frequency_mhz * 1e6 / 100e3) + 10 * math.log10(power_mw)
+
+
 def section_noise(inputs):
     macro = inputs.macro
     path = macro.bench_folder("noise", "typical") / "figures.txt"
     figures = read_figures(path)
+    supply_path = macro.bench_folder("supply", "typical") / "figures.txt"
+    supply = read_figures(supply_path)
+    vdd = next(corner["vdd"] for corner in macro.config.corners if corner["name"] == "typical")
     row = row_named(macro.config, "phase_noise")
     estimate = need(figures, "pn_100k_dbc_hz", path)
+    power_mw = need(supply, "idd_ma", supply_path) * vdd
+    frequency = need(supply, "f_mhz", supply_path)
     compared = [["Specification's (.noise and Leeson)", "typical", "extracted",
                  f"{number(estimate)} dBc/Hz", number(need(figures, "noise_factor", path), 3),
-                 "not computed", f"noise bench of {macro.label}"]]
+                 f"{number(fom(estimate, frequency, power_mw))} dB", f"noise bench of {macro.label}"]]
     tank = (f"The specification's estimate takes the tank at band code "
             f"{number(need(figures, 'band_code', path))}, with a loaded Q of "
-            f"{number(need(figures, 'tank_q', path), 3)} and a differential Rp of "
-            f"{number(need(figures, 'rp_diff_ohm', path))} ohm. ")
-    return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit, tank)
+            f"{number(need(figures, 'tank_q', path), 3)}, a differential Rp of "
+            f"{number(need(figures, 'rp_diff_ohm', path))} ohm and "
+            f"{number(need(figures, 'signal_power_uw', path), 3)} uW of signal power in one tank "
+            f"({number(need(figures, 'swing_diff_v', path), 3)} V differential), and its FoM the "
+            f"supply bench's {number(need(supply, 'idd_ma', supply_path), 3)} mA at {vdd:g} V. ")
+    shares = [[group, f"{number(need(figures, 'share_' + group.replace(' ', '_').replace('-', '_') + '_pct', path), 3)}%"]
+              for group in NOISE_GROUPS]
+    reference = fom(REFERENCE_PN, frequency, REFERENCE_MA * REFERENCE_V)
+    leeson = "\n".join([
+        "The specification's estimate at typical is broken down below by group, from each "
+        "device's own term in the .noise output at the tank's resonance.",
+        "",
+        list_table(["Group", "Share of the output noise"], shares),
+        f"The reference paper (A 1-V 600uA CMOS Fractional-N Synthesizer with External Inductor "
+        f"QVCO for Med Radio Receiver, Tables I and II) measured {number(REFERENCE_PN)} dBc/Hz at "
+        f"100 kHz with {number(REFERENCE_MA)} mA for its QVCO and buffer at {REFERENCE_V:g} V, a "
+        f"FoM of {number(reference)} dB at {number(frequency)} MHz. Against it the specification's "
+        f"estimate gives {number(fom(estimate, frequency, power_mw) - reference)} dB, an estimate "
+        f"against a measurement.",
+        "",
+    ])
+    return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit, tank, leeson)
 
 
-def isf_tables(isf, where, compared, limit, tank=""):
+def isf_tables(isf, where, compared, limit, tank="", leeson=""):
     """Section 4.4 from the ISF record, after the specification's estimate in compared."""
     record, runs = isf
     read = lambda key, name: isf_figure(runs[key], name, where)
@@ -1262,6 +1302,7 @@ def isf_tables(isf, where, compared, limit, tank=""):
         f"recorded in {where} (commit {record['commit']}), and took {cpu}, in units of the "
         f"typical start-up run of the same make isf ({number(record['startup_cpu_s'])} s).",
         "",
+        leeson,
         "The large-signal estimate at typical on the extracted core is broken down below. Each "
         "group's figure is the phase noise that it would give alone.",
         "",

@@ -3,7 +3,7 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* One tank node: 100 nH half with Q 30 at 403 MHz, pad and two mixer gates
+* One tank node: 50 nH half with Q 30 at 403 MHz, pad and two mixer gates
 * ----------------------------------------------------------------------------
 .subckt akavco_tank node tap vmix
 xind  tap  node akavco_inductor
@@ -11,8 +11,8 @@ xload node vmix akavco_node_load
 .ends akavco_tank
 
 .subckt akavco_inductor tap node
-lhalf tap   inner 100n
-rhalf inner node  8.44
+lhalf tap   inner 50n
+rhalf inner node  4.22
 .ends akavco_inductor
 
 * The mixer switches' source and drain sit at vmix (vdd less 0.4 V) through

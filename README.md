@@ -18,7 +18,7 @@ layout and the verification status. `make datasheet` builds it from the last
 
 ```
         vdd (centre taps)                                  vdd (centre taps)
-      L 100n    L 100n                                   L 100n    L 100n
+      L 50n     L 50n                                    L 50n     L 50n
          |        |                                         |        |
   ip o---+--------+---  I tank ------------- Q tank  --------+--------+---o qp
   in o---+  varactors, band bank       varactors, band bank  +------------o qn
