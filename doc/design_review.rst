@@ -320,3 +320,85 @@ the tuning figures and their coverage are listed below.
      - ``tests/test_figures.py`` on trapezoidal records of known frequency;
        row ``step_error`` (one point again at half the step cap, at most
        0.02%) at every corner.
+   * - G4
+     - The phase-noise estimate was -100.2 dBc/Hz at typical on the
+       schematic, 10 dB from the stretch row, with 62% of the supply budget
+       unused. ``.noise`` put most of the output noise in the four 7.8 kohm
+       lag resistors at the coupling gates and most of the rest in the pairs,
+       so the noise factor was 60.
+     - Serious
+     - The second core (design notes, section 7): long pairs with little
+       excess gain, a coupling ratio of 0.54 whose lag rests on the coupling
+       gates' own capacitance, and 50 nH halves with twice the current at the
+       same swing. Three ways of shifting the phase were tried and recorded
+       with both estimates.
+     - ``noise`` bench with its breakdown by group at typical and the
+       stretch row at every corner; ``make isf``; wrong-mode and start-up
+       rows at every corner and 20 seeds.
+
+7. Review of the second-core plan
+=================================
+
+The plan of the second core was read by one reviewer who had no part in it,
+by hand calculation from the specification, the plan, the earlier findings
+and the built first core. The findings and what the second core carries are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Capacitive degeneration gives a lead, and with the coupling's sense
+       reversed the winning mode runs at f_LC(1 - m cos(phi)/2Q), about 4%
+       under the first core's band plan, so ``tuning_high`` would miss at
+       every code at slow_cold.
+     - Serious
+     - The degenerated attempt ran 3.1% under the core-off tank and was not
+       chosen. The chosen core keeps a lag, so it runs 0.26 to 1.94 MHz above
+       the model's large-signal f_LC on the extracted core, and about 2% under
+       the core-off tank's peak, because its long channels and the varactors
+       add capacitance only while it runs. The band rule stays as it was, the
+       trim was set on the extracted core with the measured frequencies, and
+       the model takes the offset's sign from the coupling's measured phase.
+     - Tuning rows at every corner; the model bench prints f less f_LC
+       (``f_less_f_lc_mhz``).
+   * - H2
+     - A linear degenerated pair needs about twice the coupling current of a
+       switching pair, so at 54 nH the core would draw about 1.32 mA, and
+       1.0 mA would leave m near 0.53 with a phase error near 3.7 degrees.
+     - Serious
+     - The coupling current came out of the budget: the chosen core runs at
+       m = 0.54 with 0.75 mA from the supply at typical, and its phase error
+       over 20 seeds is recorded. The degenerated attempt reached 3.06
+       degrees against the 4-degree row.
+     - ``supply_current`` and ``supply_current_aim``; ``phase_error`` over 20
+       seeds; the start-up bench's ``coupling_min_ua``.
+   * - H3
+     - A linear pair's small-signal and driven coupling are equal, so the two
+       modes' growth rates differ little, and the most gain, at fast_hot,
+       gives the smallest ratio.
+     - Serious
+     - The start-up bench reads both modes' poles from runs seeded in each
+       mode, and the excess gain was set by the ratio.
+     - Row ``mode_ratio`` (at least 2) at every corner; the wrong-mode rows.
+   * - H4
+     - With the bench's constants 70 uW and F 14 give -109.4 dBc/Hz and a FoM
+       of -180.7 dB, and split tails add about 1.7 to F.
+     - Moderate
+     - The aim is F at most 12 at 70 uW with every source counted. The noise
+       bench counts each device's own term and prints the breakdown.
+     - ``noise`` bench with ``noise_factor_aim`` and ``signal_power_aim``.
+   * - H5
+     - The model bench reads its amplitude and coupling 0.35 us after enable,
+       which needs growth of 34 per us or more, and the running kick assumed
+       1.55 pF a node, which a larger node would cut to 0.17 V.
+     - Moderate
+     - The kicks are voltages on the capacitance that tunes the netlist's
+       inductor to 403 MHz (3.12 pF at 50 nH), and the growth rate is judged.
+     - Row ``growth_rate`` (at least 34 per us) at every corner.
