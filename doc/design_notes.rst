@@ -1727,6 +1727,26 @@ see (attempt 1's trial with a 3.6/2 um gate and no cap_cmim read Q 23.6
 against 17.8 for the same lag in cap_cmim), so the choice was also judged by
 the large-signal estimate of section 6 (section 7.6).
 
+7.5 Inductance and current
+--------------------------
+
+The chosen attempt was scaled to 50 nH halves with Q 30 at 403 MHz
+(4.22 ohm), which halves Rp, so the same swing needs twice the current and
+gives twice the signal power, while F and the FoM stay as they were. Every
+pair, switch and varactor was doubled in width, every tail and lag resistor
+halved by doubling its width, and the band units went from 5.2 to 7.35 um
+square. The band switches kept their widths, so an on bit's Q fell from about
+95 to about 48, which costs the tank about 2.6% of its Q at code 7. The pad,
+the mixer gates and the squarers do not scale, so the trim grew from 20.74 to
+34.1 um square. On the schematic at typical the scaled core drew 0.763 mA in
+the core, with F 5.70, 77.7 uW and -114.0 dBc/Hz (``build/dev/trials/c50``).
+At fast_hot its amplitude read 0.539 V against the 0.53 V aim, and both tails
+were lengthened by 3.3% (19.2 and 24.8 um), which gave 0.504 V on the
+extracted core. The trim was set on the extracted core by the tuning bench at
+slow_cold: 34.5 um gave 394.3 to 412.3 MHz with code 1 and missed
+``tuning_high``, 34.0 um gave 397.7 to 416.1 MHz, and 34.1 um gives 397.0 to
+415.3 MHz (the sixth of ``tuning_low``'s attempt records).
+
 7.6 The attempts by the large-signal estimate
 ---------------------------------------------
 
@@ -1748,3 +1768,36 @@ its varactors read 0.29 and 0.06 dB above Leeson's figure, and the step was
 linear to 0.19 and 0.15%. The two estimates agree on the choice: attempt 3
 loses 0.2 dB to attempt 2 by the specification's method and nothing by the
 large-signal one. The runs took 3,836 and 3,729 CPU s.
+
+7.7 The second core
+-------------------
+
+The second core keeps the first core's topology, floorplan and matching, and
+the layout script drew it from the new sizes with no change but the shared
+netlist reader: 348.3 by 198.7 um against 277.3 by 197.4 um, with zero DRC
+errors and an LVS match on the first run (``signoff run
+signoff/qvco_core.toml``). The noise bench's breakdown at typical is listed
+below, beside the first core's extracted figures of section 7.1
+(``build/dev/noise3_sch`` and ``build/dev/noise3``).
+
+===================== ========= ========= ===========
+Group                 Schematic Extracted First core
+===================== ========= ========= ===========
+Cross-coupled pairs    41.7%     42.3%     18.4%
+Lag network            23.4%     23.2%     63.0%
+Inductors              17.3%     17.5%      3.5%
+Coupling pairs         13.7%     13.5%     14.2%
+Band bank               2.4%      1.9%      0.3%
+Mixer loads             0.7%      0.7%      0.3%
+Squarers                0.7%      0.7%      0.3%
+Noise factor            5.57      5.10      43.0
+Signal power, I tank    74.7 uW   74.3 uW   46.4 uW
+Loaded Q                24.6      23.3      20.9
+Estimate at 100 kHz     -113.9    -113.7    -101.4 dBc/Hz
+===================== ========= ========= ===========
+
+The lag's share fell with the coupling devices' gm, through which its
+resistors' noise reaches the tank. The inductors give 0.89 of the extracted
+noise factor of 5.10, 14.8% of the noise from the I tank's own and 2.7% from
+the Q tank's through the coupling, where the first core's Q tank gave more
+than the I tank's own.
