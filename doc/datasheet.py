@@ -40,7 +40,7 @@ NODES = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 VERDICTS = ("PASS", "OPEN", "FAIL")
 
 # The drawn core's outline, held to the area that the core's run reports.
-CORE_SIZE_UM = (277.3, 197.4)
+CORE_SIZE_UM = (348.3, 198.7)
 AREA_TOLERANCE = 1e-3
 
 # The window is 16 cycles of the 5 MHz reference on I divided by 8.
@@ -1211,9 +1211,10 @@ def section_noise(inputs):
         f"The reference paper (A 1-V 600uA CMOS Fractional-N Synthesizer with External Inductor "
         f"QVCO for Med Radio Receiver, Tables I and II) measured {number(REFERENCE_PN)} dBc/Hz at "
         f"100 kHz with {number(REFERENCE_MA)} mA for its QVCO and buffer at {REFERENCE_V:g} V, a "
-        f"FoM of {number(reference)} dB at {number(frequency)} MHz. Against it the specification's "
-        f"estimate gives {number(fom(estimate, frequency, power_mw) - reference)} dB, an estimate "
-        f"against a measurement.",
+        f"FoM of {number(reference)} dB at {number(frequency)} MHz. The specification's estimate "
+        f"gives a FoM {abs(fom(estimate, frequency, power_mw) - reference):.1f} dB "
+        f"{'lower' if fom(estimate, frequency, power_mw) < reference else 'higher'} than that, "
+        f"an estimate against a measurement.",
         "",
     ])
     return isf_tables(inputs.isf, shown(inputs.isf_path), compared, row.limit, tank, leeson)

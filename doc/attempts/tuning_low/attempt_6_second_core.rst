@@ -12,6 +12,6 @@ section 7). The slow_cold swing of 0.41 V does not widen the knee. With a
 (``build/dev/tune2_slow_cold`` and ``build/dev/tune3_slow_cold``), 18.3 MHz of
 range with a largest slope of 43.7 MHz/V. ``tuning_high`` keeps 0.34 MHz and
 ``tuning_low`` misses by 2.0 MHz. At typical the same trim gives 392.7 to
-416.7 MHz and at fast_hot about 390 to 418 MHz, both rows met. The range at
+416.7 MHz and at fast_hot 389.9 to 417.8 MHz, both rows met (clean-clone ``.ci/run`` of commit 95e3a0b). The range at
 slow_cold did not change with the inductance, as the analysis predicts,
 because it is set by the varactor's C-V width at the slow_cold swing.

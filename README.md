@@ -112,20 +112,32 @@ up to 1.025 V at every corner, and vtune must stay at or above 0.2 V while en
 is high (datasheet, sections 2.1 and 2.2). The drawn core measures 277.3 x
 197.4 um (`doc/qvco_core_layout.png`, made by `make layout`).
 
+The core is the second one. Its pairs use long channels with little more
+small-signal gain than start-up and mode selection need, its coupling pairs
+run at 0.54 of the cross-coupled pairs' current with the lag resting on their
+own 2 um gates, and each inductor half is 50 nH, so the same swing takes
+twice the current of the first core and gives twice the signal power (design
+notes, section 7). The specification's estimate, Leeson's formula with the
+noise factor from `.noise` at the operating point, reads -113.7 dBc/Hz at
+100 kHz at typical on the extracted core against the first core's
+-101.4 dBc/Hz, with a noise factor of 5.10, 74.3 uW in one tank and a loaded
+Q of 23.3 (`signoff sim signoff/akavco.toml noise --corner typical`, folder
+`build/dev/noise3`). Three ways of shifting the coupling's phase were tried,
+each recorded with its figures (design notes, section 7.4).
+
 Beside the specification's estimate, `make isf` gives a large-signal estimate
 of the phase noise by the impulse sensitivity function, from charge injections
 into the settled oscillation at every node that a noise source touches
 (design notes, section 6, and datasheet, section 4.4). On the extracted core
-it reads -113.3, -113.1 and -113.0 dBc/Hz at 100 kHz at typical, slow_cold
-and fast_hot, with noise factors of 3.7, 2.8 and 5.0 and a FoM of -187.9 dB
-at typical, and -111.1 dBc/Hz on the schematic at typical, where the top code runs at
-412.3 MHz (`make isf` of
-commit fab164c, recorded in `doc/isf_record.toml`). At typical the coupling
-pairs give 25% of it, the lag network 20%, the tank's own loss 19%, the tails
-16% and the cross-coupled pairs 13%. One stage alone with a linear tank reads
-0.23 dB from Leeson's formula with F = 1, the check of the method. Both
-figures are estimates. The large-signal one leaves out flicker noise, which
-would add 1.6 dB at 100 kHz at typical and 3.7 dB at fast_hot, and the
+it reads -118.0, -118.0 and -118.4 dBc/Hz at 100 kHz at typical, slow_cold
+and fast_hot, with effective noise factors of 2.6, 2.3 and 2.8 and a FoM of
+-190.6 dB at typical, and -118.3 dBc/Hz on the schematic at typical (`make
+isf` of commit 15a1e72, recorded in `doc/isf_record.toml`). At typical the
+tank's own loss gives 30% of it, the cross-coupled pairs 25%, the coupling
+pairs 23% and the tails 13%. One stage alone with a linear tank reads 0.39 dB
+from Leeson's formula with F = 1, the check of the method. Both figures are
+estimates. The large-signal one leaves out flicker noise, which is
+-130.2 dBc/Hz at 100 kHz at typical with its 1/f^3 corner near 6 kHz, and the
 stretch row is judged on the specification's estimate, as before.
 
 ## 3. Ports
