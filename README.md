@@ -45,7 +45,7 @@ Every judged frequency carries the trapezoidal rule's phase loss added back
 from the run's own steps, so it reads within 0.01% of a 10 ps run (design
 notes, section 3.26), and the tuning gains are local slopes, 50 mV apart and
 25 mV apart above 0.9 V. The figures below come from the clean-clone
-`.ci/run` of commit ef4ccea on 2026-12-21 (`signoff run
+`.ci/run` of commit 65ecf74 on 2026-12-22 (`signoff run
 signoff/akavco.toml`, folder `build/signoff/akavco`, SIGNOFF OPEN with only the two pending rows open, and
 `signoff run signoff/qvco_core.toml`, folder `build/signoff/qvco_core`,
 SIGNOFF PASS). Each bench chose its band code at its own corner. Where
@@ -56,61 +56,66 @@ The specification's rows are listed below.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tuning_low | at most 395 MHz at 0.2 V | 397.5 MHz (typical 393.0, fast_hot 390.8) | slow_cold | missed, out of reach with its attempt records in `doc/attempts/tuning_low`, pending |
-| tuning_high | at least 415 MHz at 1.0 V | 415.7 MHz | slow_cold | met |
-| tuning_gain | at most 45 MHz/V, largest local slope | 43.0 MHz/V | slow_cold | met |
-| startup_time | at most 1.5 us | 0.063 us | slow_cold | met |
-| startup_amplitude | at least 0.3 V | 0.421 V | slow_cold | met |
+| tuning_low | at most 395 MHz at 0.2 V | 397.0 MHz (typical 392.7, fast_hot 389.9) | slow_cold | missed, out of reach with its attempt records in `doc/attempts/tuning_low`, pending |
+| tuning_high | at least 415 MHz at 1.0 V | 415.3 MHz | slow_cold | met |
+| tuning_gain | at most 45 MHz/V, largest local slope | 43.7 MHz/V | slow_cold | met |
+| startup_time | at most 1.5 us | 0.156 us | slow_cold | met |
+| startup_amplitude | at least 0.3 V | 0.412 V | slow_cold | met |
 | startup_order | I leads Q | 1 | every corner | met |
-| startup rows, 20 seeds | as above | worst 0.048 us and 0.494 V, I leads in all 20 | typical | met |
-| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean +0.06, sigma 0.40, so -1.15 to +1.26 deg | typical | met |
-| supply_current | at most 1.2 mA at 403 MHz | 0.482 mA (code 5, vtune 0.536 V) | typical | met |
-| powerdown_current | at most 500 nA | 140 nA | fast_hot | met |
-| function_typical | at least 0.3 V, I leading | 0.497 V | typical | met |
-| function | at least 0.3 V, I leading | 0.421 V | slow_cold | met |
-| testmode_count | within 1 count | 162 against 161.5 (typical), 160 against 159.9 (slow_cold), 162 against 162.0 (fast_hot) | every corner | met |
+| startup rows, 20 seeds | as above | worst 0.141 us and 0.468 V, I leads in all 20 | typical | met |
+| phase_error, 20 seeds | within 4 degrees, mean and 3 sigma | mean +0.12, sigma 0.65, so -1.82 to +2.07 deg | typical | met |
+| supply_current | at most 1.2 mA at 403 MHz | 0.747 mA (code 4, vtune 0.613 V) | typical | met |
+| powerdown_current | at most 500 nA | 187 nA | fast_hot | met |
+| function_typical | at least 0.3 V, I leading | 0.471 V | typical | met |
+| function | at least 0.3 V, I leading | 0.412 V | slow_cold | met |
+| testmode_count | within 1 count | 161 against 160.5 (typical), 160 against 160 (slow_cold and fast_hot) | every corner | met |
 | testmode_order | order bit 1 | 1 | every corner | met |
 | squarer_stability | at least 60 degrees | 89.2 degrees | slow_cold | met |
 | squarer_startup | at most 200 ns | 14.9 ns | slow_cold | met |
-| core_swing | at least 0.3 V, drawn core alone | 0.438 V | slow_cold | met |
-| model_agreement | within 1% | -0.141%, -0.252%, -0.048% (typical, slow_cold, fast_hot) | every corner | met |
+| core_swing | at least 0.3 V, drawn core alone | 0.422 V | slow_cold | met |
+| model_agreement | within 1% | +0.18%, +0.08%, +0.36% (typical, slow_cold, fast_hot) | every corner | met |
 | logic_bench | no failed check | 0 of 12 cases | typical, Icarus | met |
 | logic_reset | no unknown output after reset | 0 | typical, Icarus | met |
 | flow_routing | no router violation | 0 | stock OpenROAD flow | met |
 | flow setup and hold, slow and fast | slack not negative, 5% derate | setup 12.04 and 13.08 ns, hold 0.39 and 0.13 ns (slow, fast) | stock OpenROAD flow | met |
-| phase_noise (stretch) | at most -110 dBc/Hz | -101.4 dBc/Hz, Leeson estimate | typical | missed, gates nothing |
+| phase_noise (stretch) | at most -110 dBc/Hz | -113.7 dBc/Hz, Leeson estimate | typical | met, gates nothing |
 
-The project's own rows, from the reviews of the plan, of the first cut and of
-the drawn design, are listed below.
+The project's own rows, from the reviews of the plan, of the first cut, of
+the drawn design and of the second-core plan, are listed below.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | wrong_mode_q_positive, wrong_mode_q_negative | I leads after a 10 uV kick on Q alone, settled before the final window | 1 | every corner |
 | wrong_mode_q_leading | I leads within 1.5 us of a start with Q a quarter cycle ahead | 1 | every corner |
+| mode_ratio | small-signal growth rate of the I-leading mode at least twice the other's | 2.63 (75.1 against 28.6 per us) | typical |
+| growth_rate | I-leading mode grows at 34 per us or more | 68.4 per us | slow_cold |
+| model_gain | model's tuning gain within 5% of the transistors', vtune 0.3 to 0.9 V | +4.4% | typical |
+| phase_noise_corners (stretch) | at most -110 dBc/Hz | -113.4 and -113.6 dBc/Hz | slow_cold, fast_hot |
+| noise_factor_aim, signal_power_aim, supply_current_aim (stretch) | F at most 12, at least 70 uW, at most 1.0 mA | 5.10, 74.3 uW, 0.747 mA | typical |
 | order_swapped | order bit 1 as built, 0 with the squarers' Q inputs exchanged | 1 | every corner |
-| testmode_count_normal | count within 1 of the normal-mode record's frequency times 0.4 us | 0.51 counts | typical |
+| testmode_count_normal | count within 1 of the normal-mode record's frequency times 0.4 us | 0.52 counts | typical |
 | testmode_done | done rises in the live measurement | 1 | every corner |
-| dead_count, dead_done | a dead oscillator reads 0 after a good count, without a reset, in two sequences, and done rises | 0 counts, done 1 (good counts DEAD_GOOD) | every corner |
-| oxide_stress | at most 1.5 V on any pair, switch or varactor, vtune 0.6 V | 1.336 V (band switch gate to drain) | fast_hot |
-| oxide_stress_ends | at most 1.5 V as above, vtune 0.2 and 1.0 V | 1.626 V (varactor gate to well; typical 1.469, slow_cold 1.285) | fast_hot, missed, pending |
-| oxide_rating | at most 1.65 V at vtune 0.2 V, the floor of the ratings with en high, and 1.0 V | 1.626 V | fast_hot |
-| kvco_min | at least 1 MHz/V, local slopes from vtune 0.2 to 1.0 V | 3.7 MHz/V | slow_cold |
-| tuning_fold | gain keeps its sign from 0.2 V to at least 1.025 V | 1.025 V | typical and slow_cold |
-| step_error | at most 0.02% change with the step cap halved | 0.0054% | slow_cold |
-| start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.86 | fast_hot |
+| dead_count, dead_done | a dead oscillator reads 0 after a good count, without a reset, in two sequences, and done rises | 0 counts, done 1 (good counts 19 to 21) | every corner |
+| oxide_stress | at most 1.5 V on any pair, switch or varactor, vtune 0.6 V | 1.373 V (coupling pair drain to source) | fast_hot |
+| oxide_stress_ends | at most 1.5 V as above, vtune 0.2 and 1.0 V | 1.606 V (varactor gate to well; typical 1.452, slow_cold 1.284) | fast_hot, missed, pending |
+| oxide_rating | at most 1.65 V at vtune 0.2 V, the floor of the ratings with en high, and 1.0 V | 1.606 V | fast_hot |
+| kvco_min | at least 1 MHz/V, local slopes from vtune 0.2 to 1.0 V | 3.9 MHz/V | slow_cold |
+| tuning_fold | gain keeps its sign from 0.2 V to at least 1.025 V | 1.025 V | slow_cold |
+| step_error | at most 0.02% change with the step cap halved | 0.0008% | typical |
+| start_state | first 10 ns within 1.2 times the settled swing of the supply | 0.75 | slow_cold |
 | divider_ratio | 8 at 450 MHz | 8 | every corner |
 | divider_idle_hold | no divider edge with a parked clock | 0 | every corner |
-| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 2.76 MHz | fast_hot |
+| band_steps | small-signal tank frequency falls by at least 1 MHz from each band code to the next | 3.45 MHz | fast_hot |
 | sampler_window | setup plus hold at most 150 ps | 141.4 ps | slow_cold |
 | sampler_capture | both polarities captured at 450 MHz | 1 | every corner |
 
-At typical the macro runs at 405.1 MHz at code 5 and 0.6 V. The tuning
-bench's code 4 covers 393.0 to 416.3 MHz over vtune 0.2 to 1.0 V with a
-steepest local gain of 40.5 MHz/V, and the supply pushing is -43.5 MHz/V,
+At typical the macro runs at 402.6 MHz at code 4 and 0.6 V. The tuning
+bench's code 3 covers 392.7 to 416.7 MHz over vtune 0.2 to 1.0 V with a
+steepest local gain of 42.1 MHz/V, and the supply pushing is -45.0 MHz/V,
 which is why the centre taps need a filtered supply. The gain keeps its sign
 up to 1.025 V at every corner, and vtune must stay at or above 0.2 V while en
-is high (datasheet, sections 2.1 and 2.2). The drawn core measures 277.3 x
-197.4 um (`doc/qvco_core_layout.png`, made by `make layout`).
+is high (datasheet, sections 2.1 and 2.2). The drawn core measures 348.3 x
+198.7 um (`doc/qvco_core_layout.png`, made by `make layout`).
 
 The core is the second one. Its pairs use long channels with little more
 small-signal gain than start-up and mode selection need, its coupling pairs
@@ -121,8 +126,7 @@ notes, section 7). The specification's estimate, Leeson's formula with the
 noise factor from `.noise` at the operating point, reads -113.7 dBc/Hz at
 100 kHz at typical on the extracted core against the first core's
 -101.4 dBc/Hz, with a noise factor of 5.10, 74.3 uW in one tank and a loaded
-Q of 23.3 (`signoff sim signoff/akavco.toml noise --corner typical`, folder
-`build/dev/noise3`). Three ways of shifting the coupling's phase were tried,
+Q of 23.3 (noise bench of the same `.ci/run`). Three ways of shifting the coupling's phase were tried,
 each recorded with its figures (design notes, section 7.4).
 
 Beside the specification's estimate, `make isf` gives a large-signal estimate
@@ -231,8 +235,8 @@ list, `signoff/pending`, which CI prints.
 
 The CPU time of each bench, one ngspice thread, is given below for one run at
 one corner, as printed by the bench (`cpu_s`), on the extracted core, from the
-clean-clone `.ci/run` of commit ef4ccea, in seconds and in units of that
-run's typical start-up run (`startup` at typical, 81.4 s on this machine with
+clean-clone `.ci/run` of commit 65ecf74, in seconds and in units of that
+run's typical start-up run (`startup` at typical, 79.2 s on this machine with
 eight benches running at once). The deck benches and the logic and flow
 commands print no CPU time and are given as the wall time of their runs. A
 cost in units holds across machines of this kind, which differ by up to 2.5
@@ -240,36 +244,37 @@ times in speed, to about 15%.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 480 s, 5.89 | 454 s, 5.57 | 531 s, 6.52 | 3 |
-| dead | 487 s, 5.98 | 482 s, 5.92 | 525 s, 6.45 | 3 |
-| startup | 81 s, 1.00 | 76 s, 0.93 | 90 s, 1.11 | 3, and 20 seeds at typical of 79 to 85 s (1636 s, 20.09) |
-| tuning | 168 s, 2.06 | 180 s, 2.21 | 191 s, 2.35 | 3 |
-| wrongmode | 76 s, 0.94 | 71 s, 0.87 | 85 s, 1.05 | 3 |
-| order | 52 s, 0.64 | 45 s, 0.55 | 61 s, 0.75 | 3, and 3 more for the planted fault (42 to 57 s, 149 s in all) |
-| model | 61 s, 0.75 | 55 s, 0.67 | 69 s, 0.85 | 3, and 3 more for the planted fault (65 to 75 s, 210 s in all) |
-| supply | 92 s, 1.13 | | | 1 |
+| whole | 500 s, 6.31 | 472 s, 5.95 | 533 s, 6.72 | 3 |
+| dead | 526 s, 6.64 | 517 s, 6.53 | 544 s, 6.86 | 3 |
+| startup | 79 s, 1.00 | 89 s, 1.13 | 83 s, 1.04 | 3, and 20 seeds at typical of 69 to 77 s (1433 s, 18.09) |
+| tuning | 178 s, 2.25 | 191 s, 2.41 | 156 s, 1.97 | 3 |
+| wrongmode | 57 s, 0.72 | 65 s, 0.82 | 61 s, 0.77 | 3 |
+| order | 39 s, 0.49 | 47 s, 0.60 | 48 s, 0.61 | 3, and 3 more for the planted fault (46 to 49 s, 144 s in all) |
+| model | 65 s, 0.82 | 74 s, 0.93 | 70 s, 0.88 | 3, and 3 more for the planted fault (76 to 87 s, 238 s in all) |
+| supply | 71 s, 0.90 | | | 1 |
 | powerdown | | | 2 s, 0.02 | 1 |
-| noise | 24 s, 0.30 | | | 1 |
-| logic (Icarus, wall) | 15 s, 0.18 | | | 1, and 1 more for the planted fault (15 s) |
-| flow (OpenROAD, wall) | 58 s, 0.71 | | | 1 |
-| core (drawn core alone) | 29 s, 0.35 | 25 s, 0.30 | 35 s, 0.43 | 3 (`signoff/qvco_core.toml`) |
-| squarer (wall) | 6 s, 0.07 | 6 s, 0.07 | 6 s, 0.07 | 3 |
-| divider (wall) | 41 s, 0.50 | 41 s, 0.50 | 43 s, 0.53 | 3 |
-| sampler (wall) | 5 s, 0.06 | 5 s, 0.06 | 5 s, 0.06 | 3 |
-| sampler_window (wall) | | 20 s, 0.25 | | 1, at the row's corner |
+| noise | 14 s, 0.18 | 21 s, 0.27 | 20 s, 0.25 | 3 |
+| logic (Icarus, wall) | 17 s, 0.21 | | | 1, and 1 more for the planted fault (21 s) |
+| flow (OpenROAD, wall) | 58 s, 0.73 | | | 1 |
+| core (drawn core alone) | 24 s, 0.30 | 34 s, 0.43 | 28 s, 0.36 | 3 (`signoff/qvco_core.toml`) |
+| squarer (wall) | 6 s, 0.07 | 6 s, 0.08 | 6 s, 0.07 | 3 |
+| divider (wall) | 43 s, 0.54 | 39 s, 0.49 | 44 s, 0.55 | 3 |
+| sampler (wall) | 5 s, 0.07 | 6 s, 0.08 | 5 s, 0.07 | 3 |
+| sampler_window (wall) | | 19 s, 0.24 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
-| isf (`make isf`, units of its own start-up run, 125 s) | 6955 s, 55.5 | 5932 s, 47.4 | 4531 s, 36.2 | 0, and 4203 s, 33.6 on the schematic at typical |
+| isf (`make isf`, units of its own start-up run, 81.1 s) | 4129 s, 50.9 | 4854 s, 59.8 | 4581 s, 56.5 | 0, and 4449 s, 54.8 on the schematic at typical |
 
-All the benches and fault reruns together took 6,776 CPU s (6,524 s of bench
-CPU and 252 s of deck, logic and flow wall time), 83.2 units, against the aim
-of 70 units, and no run took more than 6.5 units against the aim of 12. The
-whole `.ci/run` took 20.2 minutes on 8 cores (21:36:44 to 21:56:54 UTC) on an
-otherwise idle machine. No bench that CI runs changed since commit 47acde5,
-whose run read 73.4 units of a 225 s unit on a machine that other simulations
-shared, so a total in units moves by about 15% with the load. The aim in
-units is missed, as `signoff/pending` records (`whole_cpu_time`). The 20
-start-up seeds that the mismatch rows need are 20 units, and the whole and
-dead benches, whose live test mode must count over 16 cycles of the 5 MHz
-reference, about 36. The cuts of this work are in the design notes, sections
-3.26 to 3.41. The `isf` bench runs outside CI (`make isf`), and its costs are
-in units of its own start-up run, which ran beside it.
+All the benches and fault reruns together took 6,695 CPU s (5,954 s of the
+macro's benches, 382 s of fault reruns, 86 s of the drawn core's bench and
+273 s of deck, logic and flow wall time), 84.5 units, against the aim of 70
+units, and no run took more than 6.9 units against the aim of 12. The whole
+`.ci/run` took 20.4 minutes on 8 cores (01:15:06 to 01:35:27 UTC) on an
+otherwise idle machine. The aim in units is missed, as `signoff/pending`
+records (`whole_cpu_time`). The 20 start-up seeds that the mismatch rows need
+are 18 units, and the whole and dead benches, whose live test mode must count
+over 16 cycles of the 5 MHz reference, about 39. The start-up bench now also
+reads both modes' growth rates (two 50 ns runs), and the noise bench runs at
+every corner for the stretch row's corner figures. The cuts of earlier work
+are in the design notes, sections 3.26 to 3.41. The `isf` bench runs outside
+CI (`make isf`), and its costs are in units of its own start-up run, which ran
+beside it.
