@@ -126,7 +126,10 @@ notes, section 7). The specification's estimate, Leeson's formula with the
 noise factor from `.noise` at the operating point, reads -113.7 dBc/Hz at
 100 kHz at typical on the extracted core against the first core's
 -101.4 dBc/Hz, with a noise factor of 5.10, 74.3 uW in one tank and a loaded
-Q of 23.3 (noise bench of the same `.ci/run`). Three ways of shifting the coupling's phase were tried,
+Q of 23.3 (noise bench of the same `.ci/run`), and with the supply bench's
+0.747 mA at 1.2 V its FoM, L - 20 log(f0/df) + 10 log(P/1 mW), is -186.3 dB
+against -182.4 dB for the measured QVCO of the reference paper (datasheet,
+section 4.4). Three ways of shifting the coupling's phase were tried,
 each recorded with its figures (design notes, section 7.4).
 
 Beside the specification's estimate, `make isf` gives a large-signal estimate
