@@ -73,7 +73,7 @@ The specification's rows are listed below.
 | squarer_stability | at least 60 degrees | 89.2 degrees | slow_cold | met |
 | squarer_startup | at most 200 ns | 14.9 ns | slow_cold | met |
 | core_swing | at least 0.3 V, drawn core alone | 0.422 V | slow_cold | met |
-| model_agreement | within 1% | +0.18%, +0.08%, +0.36% (typical, slow_cold, fast_hot) | every corner | met |
+| model_agreement | within 1% | +0.18%, -0.08%, +0.36% (typical, slow_cold, fast_hot) | every corner | met |
 | logic_bench | no failed check | 0 of 12 cases | typical, Icarus | met |
 | logic_reset | no unknown output after reset | 0 | typical, Icarus | met |
 | flow_routing | no router violation | 0 | stock OpenROAD flow | met |
