@@ -1801,3 +1801,32 @@ resistors' noise reaches the tank. The inductors give 0.89 of the extracted
 noise factor of 5.10, 14.8% of the noise from the I tank's own and 2.7% from
 the Q tank's through the coupling, where the first core's Q tank gave more
 than the I tank's own.
+
+7.8 The second core at the crossings
+------------------------------------
+
+The tuning and start-up benches ran once at the four crossings of section 4.2
+on the extracted second core (``signoff sim benches/crossings.toml tuning
+startup``, folder ``build/crossings2``, 22 CPU minutes). The squarer, divider
+and sampler decks do not load the core and were not run again. The figures
+are listed below.
+
+=========== ==== ============= ========= ====== ======== ========= =====
+Crossing    Code Tuning (MHz)  Fold (V)  Oxide  Ampl.    Growth    Ratio
+=========== ==== ============= ========= ====== ======== ========= =====
+slow_hot    1    393.9-414.2   1.025     1.215  0.345 V  33.7/us   30.1
+fast_cold   5    392.1-419.2   1.05      1.676  0.584 V  128.8/us  1.99
+slow_bcs    7    392.3-415.3   1.05      1.467  0.499 V  76.9/us   2.65
+fast_wcs    0    390.6-415.2   1.025     1.434  0.455 V  77.0/us   2.46
+=========== ==== ============= ========= ====== ======== ========= =====
+
+The fold now stays at 1.025 V or above at every crossing, where the first
+core folded at 0.975 V at slow_hot. Three cases miss and are listed, not
+mended. At fast_cold the swing reaches 0.584 V, so the varactor's gate to well
+passes the PDK's 1.65 V at vtune 0.2 V (1.676 V, against the first core's
+1.649 V), and the modes' growth ratio is 1.99. At slow_hot the I-leading mode
+grows at 33.7 per us against the 34 that the model bench's window needs, and
+``tuning_high`` reads 414.16 MHz, as the first core's 414.38 MHz did. The
+resistive tails and long pairs move the swing and gain by more between the
+fast and cold crossing and the slow and hot one than between the locked
+corners, so a repair must narrow that spread, not shift it.
