@@ -96,8 +96,10 @@ isf: extracted
 # ----------------------------------------------------------------------------
 # Real-number model: parameters at each corner, then the band sweeps
 # ----------------------------------------------------------------------------
+# The sweep writes into build/model, which signoff refills only once it is gone.
 model: rtl extracted
 	@mkdir -p build model/params
+	rm -rf build/model
 	set -o pipefail; $(SIM) model --samples 0 --out build/model | tee build/model.log
 	for corner in $(CORNERS); do \
 	    cp build/model/spec/model/$$corner/params.txt model/params/$$corner.txt; \

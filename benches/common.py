@@ -196,9 +196,8 @@ def enabled(run, code, vtune):
 def node_capacitance(run):
     """Capacitance that tunes the netlist's inductor half to 403 MHz, the node's as the tank runs."""
     if getattr(run, "node_cap", None) is None:
-        from .netlist import flatten
-        ports = ["ip", "in", "qp", "qn", "vts", "ens", "tes", "bs0", "bs1", "bs2", "vdd", "vdrv", "vmix"]
-        halves = {device.value for device in flatten(run.cells(kind="core"), "akavco_core_fixture", ports, "xfix")
+        from .sources import fixture_devices
+        halves = {device.value for device in fixture_devices(run)
                   if device.model == "l" and device.parent == "akavco_inductor"}
         if len(halves) != 1:
             raise BenchError(f"the tank's inductor halves are {sorted(halves)}, not one value")
@@ -357,11 +356,10 @@ def mean_over(wave, name, start, stop):
 # node names inside the core, the source None where it is ground.
 
 PORTS = {"ip", "in", "qp", "qn"}
-GROUND = {"0", "gnd", "vss"}
 
 
 def pair_devices(run):
-    from . import sources
+    from . import netlist, sources
     pairs = {}
     for device in sources.fixture_devices(run):
         local = device.local
@@ -377,7 +375,7 @@ def pair_devices(run):
             key = "tail_switch"
         else:
             continue
-        pairs.setdefault(key, []).append((local["d"], local["g"], None if local["s"] in GROUND else local["s"]))
+        pairs.setdefault(key, []).append((local["d"], local["g"], None if local["s"] in netlist.GROUND else local["s"]))
     if sorted(pairs) != ["couple_i", "couple_q", "cross_i", "cross_q", "tail_switch"]:
         raise BenchError(f"pair devices found in the groups {sorted(pairs)} only")
     return pairs

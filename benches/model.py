@@ -283,10 +283,12 @@ def write_parameters(path, run, params, c_rest, var_table, load_table):
 
 def run_model(run, params_file, code, vtune):
     image = run.dir / "model_run.vvp"
-    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL),
-                               str(RUN_BENCH)], capture_output=True, text=True)
-    if compile_.returncode != 0:
-        raise BenchError(f"iverilog failed: {compile_.stderr.strip()}")
+    # one image serves every model run of the bench
+    if not image.exists():
+        compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(MODEL),
+                                   str(RUN_BENCH)], capture_output=True, text=True)
+        if compile_.returncode != 0:
+            raise BenchError(f"iverilog failed: {compile_.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(image), f"+model_params={params_file}",
                              f"+vtune={vtune}", f"+band={code}"],
                             capture_output=True, text=True, cwd=run.dir)

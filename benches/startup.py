@@ -87,7 +87,7 @@ def bench(run):
         raise BenchError("no quadrature phase could be measured")
     figure("phase_error_deg", result.lag_deg - 90.0)
     report_stress(run, text)
-    # a linear coupling pair must not cut off over the cycle
+    # least drain current of a coupling device over the settled cycle, fingers summed
     figure("coupling_min_ua", least * 1e6)
 
     # Mismatch seeds leave the modes' rates to the nominal runs.

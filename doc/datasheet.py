@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import ENABLE  # noqa: E402
+from benches.noise import BREAKDOWN as NOISE_GROUPS  # noqa: E402
 from benches.tuning import GRID as TUNING_VTUNE, millivolts  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
@@ -1169,9 +1170,6 @@ def section_corners(inputs, out):
 REFERENCE_PN = -106.0
 REFERENCE_MA = 0.37
 REFERENCE_V = 1.0
-
-NOISE_GROUPS = ("lag network", "cross-coupled pairs", "coupling pairs", "tails", "inductors",
-                "band bank", "varactors", "mixer loads", "squarers", "bench drivers", "other")
 
 
 def fom(phase_noise, frequency_mhz, power_mw):

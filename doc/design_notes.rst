@@ -1830,3 +1830,16 @@ grows at 33.7 per us against the 34 that the model bench's window needs, and
 resistive tails and long pairs move the swing and gain by more between the
 fast and cold crossing and the slow and hot one than between the locked
 corners, so a repair must narrow that spread, not shift it.
+
+7.9 Two build steps that stopped
+--------------------------------
+
+``make model`` stopped at once after a datasheet build, because ``make
+sweep`` writes ``build/model/sweep.csv`` into the folder that the model run
+takes as its output, and signoff refuses a folder that holds files it did
+not write. The target now removes ``build/model`` before the model run. The
+first clean-clone ``.ci/run`` of the second core (commit 95e3a0b) passed
+every sign-off check and then stopped in the datasheet build, because the
+datasheet held the drawn core's outline as the first core's 277.3 by
+197.4 um, which no longer gave the area that the core's run reports. The
+outline is now the redrawn core's 348.3 by 198.7 um, and the check stays.
