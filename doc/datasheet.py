@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import ENABLE  # noqa: E402
+from benches.netlist import NetlistError, flatten  # noqa: E402
 from benches.noise import BREAKDOWN as NOISE_GROUPS  # noqa: E402
 from benches.tuning import GRID as TUNING_VTUNE, millivolts  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -35,6 +36,17 @@ VTUNE_TOP = 1.0
 VDD_MAX = 1.32
 OXIDE_RATING_V = 1.65
 BAND_MHZ = (401.0, 406.0)
+
+# The off-chip load of one tank node in every fixture, and the frequency at which its Q is given.
+TANK = ROOT / "benches/include/tank.sp"
+TANK_Q_MHZ = 403.0
+
+# The varactor's gate-to-well voltage at vtune 0.2 V at the crossing of benches/crossings.toml
+# with the highest supply and the lowest temperature, from the second core's tuning bench on
+# its extracted netlist (design notes, section 7.8). The crossing runs are outside CI, so the
+# figure is written here with its code; its conditions are read from that file.
+CROSSINGS = ROOT / "benches/crossings.toml"
+COLD_OXIDE = {"crossing": "fast_cold", "code": 5, "vox_v": 1.676}
 NODES = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 
 # A partial or early run is no source for a datasheet.
@@ -799,12 +811,14 @@ MACRO_PORTS = [
 LOGIC_PORTS = [
     ("ref_clk", "input", "5 MHz reference"),
     ("rst_n", "input", "Asynchronous reset, active low"),
-    ("start", "input", "Asynchronous. A rising edge starts a measurement"),
+    ("start", "input", "Asynchronous. A rising edge starts a measurement only if start was low at a "
+     "rising edge of ref_clk before it, so start must be low for at least one full reference "
+     "cycle (200 ns) before it rises. An edge during a measurement is ignored"),
     ("div_clk", "input", "From div_out"),
     ("order_in", "input", "From order_out"),
     ("count[7:0]", "output", "div_clk edges in 16 reference cycles (2.5 MHz a count), saturating at 255"),
     ("order", "output", "Synchronised order bit, captured with the count"),
-    ("done", "output", "High from the capture until the next start or reset"),
+    ("done", "output", "High from the capture until the next accepted start or a reset"),
     ("window", "output", "High during the 16 reference cycles of the count window"),
 ]
 
@@ -894,6 +908,49 @@ def tuning_points(run):
     return points
 
 
+def inductor_sentence():
+    half, q, pad, gates, width, length = tank_load()
+    count = {1: "one", 2: "two", 3: "three", 4: "four"}.get(gates, str(gates))
+    return (f"The macro is characterised with {number(2 * half)} nH across each tank, as two "
+            f"uncoupled {number(half)} nH halves (halves coupled by k put {number(2 * half)}"
+            "(1 + k) nH across it and lower the band by 1/sqrt(1 + k)), each with a Q of "
+            f"{number(q, 3)} at {number(TANK_Q_MHZ)} MHz, and with a {number(pad)} pF pad and the "
+            f"gates of {count} {number(width)}/{number(length)} um mixer switches on each tank "
+            "node.")
+
+
+def tank_load():
+    """The inductor half and the node load of one tank node, as every fixture holds them.
+
+    Returns the half's inductance in nH, its Q at TANK_Q_MHZ, the pad in pF, and the count,
+    width and length in um of the mixer switches whose gates sit on the node.
+    """
+    try:
+        devices = flatten(read_text(TANK, "tank netlist"), "akavco_tank",
+                          ["node", "tap", "vmix"], "x")
+    except NetlistError as error:
+        raise DatasheetError(f"{shown(TANK)}: {error}") from None
+    inductors = [device for device in devices if device.model == "l"]
+    resistors = [device for device in devices if device.model == "r"
+                 and device.parent == "akavco_inductor"]
+    pads = [device for device in devices if device.model == "cparasitic"]
+    gates = [device for device in devices if device.model == "sg13_lv_nmos"
+             and device.nodes["g"] == "node"]
+    if len(inductors) != 1 or len(resistors) != 1 or len(pads) != 1 or not gates:
+        raise DatasheetError(f"{shown(TANK)} does not hold one inductor with one series "
+                             "resistor, one pad and the mixer gates on each tank node")
+    sizes = {(device.params.get("w"), device.params.get("l")) for device in gates}
+    if len(sizes) != 1 or not all(isinstance(size, float) for size in next(iter(sizes))):
+        raise DatasheetError(f"{shown(TANK)}: the mixer switches differ or give no size")
+    width, length = next(iter(sizes))
+    pad = pads[0].params.get("c")
+    if not isinstance(pad, float):
+        raise DatasheetError(f"{shown(TANK)}: the pad gives no capacitance")
+    henry = inductors[0].value
+    q = 2 * math.pi * TANK_Q_MHZ * 1e6 * henry / resistors[0].value
+    return henry * 1e9, q, pad * 1e12, len(gates), width * 1e6, length * 1e6
+
+
 def section_description(inputs, points):
     figures = inputs.macro.figures("tuning", "typical")
     code = points["typical"][0]
@@ -906,6 +963,8 @@ def section_description(inputs, points):
         "inductors are coupled in parallel. The coupling path carries a deliberate phase lag, so "
         "that only the mode with I leading Q can win at start-up. The tank nodes drive the switch "
         "gates of the receive mixer directly.",
+        "",
+        inductor_sentence(),
         "",
         "Each pair draws its current through an rppd tail resistor behind an enable switch. The "
         "frequency is tuned by thin-oxide PMOS varactors on vtune and set coarsely by a 3-bit "
@@ -950,6 +1009,19 @@ def tuning_limits(run):
     return limits
 
 
+def cold_crossing():
+    """The conditions of the crossing at which the varactor passes the PDK's rating."""
+    for corner in read_toml(CROSSINGS).get("corner", []):
+        if corner.get("name") == COLD_OXIDE["crossing"]:
+            break
+    else:
+        raise DatasheetError(f"{shown(CROSSINGS)} has no crossing {COLD_OXIDE['crossing']}")
+    if corner.get("vdd") != VDD_MAX or not corner.get("temp", 0) < 0:
+        raise DatasheetError(f"the crossing {COLD_OXIDE['crossing']} of {shown(CROSSINGS)} is not "
+                             f"at {VDD_MAX:.2f} V in the cold")
+    return corner
+
+
 def section_ratings(inputs):
     limits = tuning_limits(inputs.macro)
     worst = max(CORNERS, key=lambda corner: limits[corner]["stress_low_varactor_vox_v"])
@@ -959,15 +1031,18 @@ def section_ratings(inputs):
     lowest = [corner for corner in CORNERS if limits[corner]["sign_kept_to_v"] == ceiling]
     flattest = min(CORNERS, key=lambda corner: limits[corner]["kvco_min_mhz_v"])
     label = inputs.macro.label
+    cold = cold_crossing()
     ratings = [
         ["vdd (macro pin and centre taps)", "en high", "none", f"{VDD_MAX:.2f} V",
          f"The varactor's gate-to-well voltage at vtune {VTUNE_FLOOR} V reaches {number(oxide)} V "
-         f"at {worst} against the PDK's {OXIDE_RATING_V} V, and rises with the supply one for one"],
+         f"at {worst}, the highest of the three locked corners, against the PDK's "
+         f"{OXIDE_RATING_V} V, and rises with the supply one for one"],
         ["vdd (macro pin and centre taps)", "en low", "none", f"{OXIDE_RATING_V} V",
          "With no swing no thin-oxide device sees more than the supply"],
         ["vtune", "en high", f"{VTUNE_FLOOR} V", "vdd",
          f"The gate-to-well voltage rises one for one as vtune falls, so at {worst} it passes the "
-         f"PDK's rating below about {floor_reached:.2f} V"],
+         f"PDK's rating below about {floor_reached:.2f} V. At vdd {VDD_MAX:.2f} V in the cold it "
+         f"is over the rating already at {VTUNE_FLOOR} V"],
         ["vtune", "en low", "0 V", "vdd", "With no swing the varactor sees vdd less vtune"],
         ["en, test_en, band[2:0]", "any", "0 V", "vdd", "Thin-oxide gate inputs"],
         ["ip, in, qp, qn", "any", "not driven", "not driven",
@@ -979,10 +1054,15 @@ def section_ratings(inputs):
     return "\n".join([
         heading("2.1 Absolute maximum ratings", "-"),
         "The ratings below keep every thin-oxide device within the PDK's gate rating of "
-        f"{OXIDE_RATING_V} V (SG13G2 Process Specification, sections 2.1 and 2.2). With en high "
-        "the varactor is the most stressed device, so the supply and the lowest vtune have no "
-        f"margin beyond the operating range. The stress figures are the tuning bench's of {label} "
-        "at each corner's band code.",
+        f"{OXIDE_RATING_V} V (SG13G2 Process Specification, sections 2.1 and 2.2), except with "
+        f"en high at vdd {VDD_MAX:.2f} V in the cold, where the varactor's gate-to-well voltage "
+        f"passes it at vtune {VTUNE_FLOOR} V. Fast parts read {number(COLD_OXIDE['vox_v'])} V "
+        f"there ({cold['process']}, {cold['res']} passives, {cold['vdd']:.2f} V, "
+        f"{cold['temp']} C, code {COLD_OXIDE['code']}, in the tuning bench's crossing run on "
+        "the extracted core; design notes, section 7.8). Typical parts were not run there, so "
+        "the exception stands for every process. With en high the varactor is the most stressed "
+        "device, so the supply and the lowest vtune have no margin beyond the operating range. "
+        f"The stress figures are the tuning bench's of {label} at each corner's band code.",
         "",
         list_table(["Parameter", "Condition", "Min", "Max", "Reason"], ratings, [20, 10, 8, 8, 54]),
         heading("2.2 Tuning input and the loop", "-"),
@@ -1343,18 +1423,20 @@ def section_testmode(inputs):
         "A tester runs the sequence below.",
         "",
         "#. Release rst_n, set band and vtune, and raise en.",
-        "#. Raise test_en, and give start a rising edge. The whole-macro bench raises both "
-        "together, because the start synchroniser and the settle guard outlast the start-up of "
-        "the squarers (squarer_startup row).",
-        "#. Wait for done, then read count and order. An order of 1 means that I leads Q.",
+        "#. Raise test_en, and give start a rising edge after it has been low for at least one "
+        "full reference cycle (section 2). The whole-macro bench raises both together, because "
+        "the start synchroniser and the settle guard outlast the start-up of the squarers "
+        "(squarer_startup row).",
+        "#. Wait for done to fall (after a reset it is already low) and then to rise, then read "
+        "count and order. An order of 1 means that I leads Q.",
+        "#. To measure again, take start low and repeat from the second step.",
         "",
         "From a start in the middle of a reference cycle, done rises 23.5 reference cycles "
         "later. The start passes a two-cycle synchroniser, a two-cycle guard lets the test "
         "path settle and clears the counter in its first cycle, the window lasts 16 cycles, "
         "and a three-cycle drain precedes the capture. done then stays high until the next "
-        "start or "
-        "reset. The counter and its window synchroniser are cleared asynchronously before each "
-        "window, so a stopped oscillator reads 0 on a later measurement without a reset.",
+        "accepted start or a reset. The counter and its window synchroniser are cleared "
+        "asynchronously before each window, so a stopped oscillator reads 0 on a later measurement without a reset.",
         "",
         f"The live measurement of the whole-macro bench at each corner is listed below, from "
         f"{macro.label}, on the extracted core with the schematic test path and the test logic "

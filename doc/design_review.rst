@@ -335,6 +335,12 @@ the tuning figures and their coverage are listed below.
      - ``noise`` bench with its breakdown by group at typical and the
        stretch row at every corner; ``make isf``; wrong-mode and start-up
        rows at every corner and 20 seeds.
+   * - G5
+     - The datasheet held the 1.65 V rating within its ratings; fast_cold
+       reads 1.676 V. Start's low time and the inductor were unstated.
+     - Moderate
+     - Exception, start's low cycle and inductor stated.
+     - Datasheet sections 1, 2, 2.1 and 5.
 
 7. Review of the second-core plan
 =================================

@@ -153,6 +153,47 @@ def test_ratings_without_a_tuning_figure_fail(run, tmp_path):
         ratings(datasheet.open_run(tmp_path / "run", CASES / "datasheet.toml"))
 
 
+def test_ratings_state_the_cold_exception(run):
+    text = ratings(run)
+    assert "1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2), except with en high at " \
+           "vdd 1.32 V in the cold" in text
+    assert "Fast parts read 1.676 V there (ff, bcs passives, 1.32 V, -20 C, code 5," in text
+    assert "At vdd 1.32 V in the cold it is over the rating already at 0.2 V" in text
+    assert "The stress figures are the tuning bench's of signoff run tests/cases/datasheet.toml" in text
+
+
+def test_cold_exception_needs_its_crossing(tmp_path, monkeypatch):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "fast_cold"\nprocess = "ff"\nvdd = 1.20\ntemp = -20\n')
+    monkeypatch.setattr(datasheet, "CROSSINGS", path)
+    with pytest.raises(datasheet.DatasheetError, match="not at 1.32 V in the cold"):
+        datasheet.cold_crossing()
+    path.write_text('[[corner]]\nname = "slow_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\n')
+    with pytest.raises(datasheet.DatasheetError, match="no crossing fast_cold"):
+        datasheet.cold_crossing()
+
+
+# ----------------------------------------------------------------------------
+# External inductor
+# ----------------------------------------------------------------------------
+
+def test_inductor_sentence_reads_the_tank_netlist():
+    text = datasheet.inductor_sentence()
+    assert "100 nH across each tank, as two uncoupled 50 nH halves" in text
+    assert "each with a Q of 30 at 403 MHz" in text
+    assert "0.25 pF pad and the gates of two 40/0.13 um mixer switches on each tank node" in text
+
+
+def test_tank_without_its_series_resistor_fails(tmp_path, monkeypatch):
+    text = datasheet.TANK.read_text()
+    assert "rhalf inner node  4.22" in text
+    path = tmp_path / "tank.sp"
+    path.write_text(text.replace("rhalf inner node  4.22", "vhalf inner node  0"))
+    monkeypatch.setattr(datasheet, "TANK", path)
+    with pytest.raises(datasheet.DatasheetError, match="one series resistor"):
+        datasheet.tank_load()
+
+
 # ----------------------------------------------------------------------------
 # Phase-noise estimates
 # ----------------------------------------------------------------------------

@@ -169,12 +169,12 @@ The test logic (`rtl/akavco_test.sv`) has the ports below.
 |---|---|---|
 | ref_clk | input | 5 MHz reference |
 | rst_n | input | Asynchronous reset, active low |
-| start | input | Asynchronous; a rising edge starts a measurement |
+| start | input | Asynchronous; a rising edge starts a measurement only if start was low at a rising edge of ref_clk before it, so start must be low for at least one full reference cycle (200 ns) before it rises; an edge during a measurement is ignored, so a tester waits for done to fall and then rise (datasheet, section 5) |
 | div_clk | input | From div_out |
 | order_in | input | From order_out |
 | count[7:0] | output | div_clk edges in 16 reference cycles (2.5 MHz a count), saturating at 255 |
 | order | output | Synchronised order bit, captured with the count |
-| done | output | High from the capture until the next start or reset |
+| done | output | High from the capture until the next accepted start or a reset |
 | window | output | High during the 16 reference cycles of the count window |
 
 A measurement takes 23.5 reference cycles from a mid-cycle start: half a
