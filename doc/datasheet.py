@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import ENABLE  # noqa: E402
-from benches.netlist import NetlistError, flatten  # noqa: E402
+from benches.netlist import NetlistError, flatten, lines_of  # noqa: E402
 from benches.noise import BREAKDOWN as NOISE_GROUPS  # noqa: E402
 from benches.tuning import GRID as TUNING_VTUNE, millivolts  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -939,6 +939,11 @@ def tank_load():
     if len(inductors) != 1 or len(resistors) != 1 or len(pads) != 1 or not gates:
         raise DatasheetError(f"{shown(TANK)} does not hold one inductor with one series "
                              "resistor, one pad and the mixer gates on each tank node")
+    # The halves are called uncoupled: no fixture beside the tank may couple them.
+    for path in sorted(TANK.parent.glob("*.sp")):
+        if any(line[0] in "kK" for line in lines_of(read_text(path, "fixture"))):
+            raise DatasheetError(f"{shown(path)} couples inductors, which the datasheet calls "
+                                 "uncoupled")
     sizes = {(device.params.get("w"), device.params.get("l")) for device in gates}
     if len(sizes) != 1 or not all(isinstance(size, float) for size in next(iter(sizes))):
         raise DatasheetError(f"{shown(TANK)}: the mixer switches differ or give no size")

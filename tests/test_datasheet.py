@@ -194,6 +194,16 @@ def test_tank_without_its_series_resistor_fails(tmp_path, monkeypatch):
         datasheet.tank_load()
 
 
+def test_coupled_halves_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "include"
+    folder.mkdir()
+    (folder / "tank.sp").write_text(datasheet.TANK.read_text())
+    (folder / "fixture.sp").write_text("kip xtip.xind.lhalf xtin.xind.lhalf 0.5\n")
+    monkeypatch.setattr(datasheet, "TANK", folder / "tank.sp")
+    with pytest.raises(datasheet.DatasheetError, match="couples inductors"):
+        datasheet.tank_load()
+
+
 # ----------------------------------------------------------------------------
 # Phase-noise estimates
 # ----------------------------------------------------------------------------
