@@ -45,7 +45,7 @@ Every judged frequency carries the trapezoidal rule's phase loss added back
 from the run's own steps, so it reads within 0.01% of a 10 ps run (design
 notes, section 3.26), and the tuning gains are local slopes, 50 mV apart and
 25 mV apart above 0.9 V. The figures below come from the clean-clone
-`.ci/run` of commit b6907bb on 2026-12-22 (`signoff run
+`.ci/run` of commit c8bac2f on 2026-12-22 (`signoff run
 signoff/akavco.toml`, folder `build/signoff/akavco`, SIGNOFF OPEN with only the two pending rows open, and
 `signoff run signoff/qvco_core.toml`, folder `build/signoff/qvco_core`,
 SIGNOFF PASS). Each bench chose its band code at its own corner. Where
@@ -238,48 +238,50 @@ list, `signoff/pending`, which CI prints.
 
 The CPU time of each bench, one ngspice thread, is given below for one run at
 one corner, as printed by the bench (`cpu_s`), on the extracted core, from the
-clean-clone `.ci/run` of commit b6907bb, in seconds and in units of that
-run's typical start-up run (`startup` at typical, 108.5 s on this machine with
-eight benches running at once). The deck benches and the logic and flow
-commands print no CPU time and are given as the wall time of their runs. A
-cost in units holds across machines of this kind, which differ by up to 2.5
-times in speed, to about 15%.
+clean-clone `.ci/run` of commit c8bac2f, in seconds and in units of that
+run's typical start-up run (`startup` at typical, 83.1 s on this machine with
+eight benches running at once). The logic and flow commands print the CPU
+time of their child processes (`cpu_s`). The deck benches print none and are
+given as the wall time of their runs, from the times of their command and log
+files. A cost in units holds across machines of this kind, which differ by up
+to 2.5 times in speed, to about 15%.
 
 | Bench | typical | slow_cold | fast_hot | Runs in CI |
 |---|---|---|---|---|
-| whole | 597 s, 5.50 | 547 s, 5.04 | 606 s, 5.58 | 3 |
-| dead | 606 s, 5.58 | 616 s, 5.67 | 607 s, 5.59 | 3 |
-| startup | 109 s, 1.00 | 127 s, 1.17 | 123 s, 1.13 | 3, and 20 seeds at typical of 75 to 107 s (1676 s, 15.44) |
-| tuning | 219 s, 2.01 | 246 s, 2.26 | 198 s, 1.82 | 3 |
-| wrongmode | 62 s, 0.58 | 74 s, 0.68 | 65 s, 0.60 | 3 |
-| order | 40 s, 0.37 | 49 s, 0.45 | 56 s, 0.52 | 3, and 3 more for the planted fault (39 to 52 s, 138 s in all) |
-| model | 73 s, 0.67 | 78 s, 0.72 | 75 s, 0.69 | 3, and 3 more for the planted fault (82 to 92 s, 260 s in all) |
-| supply | 87 s, 0.80 | | | 1 |
+| whole | 479 s, 5.77 | 461 s, 5.54 | 526 s, 6.33 | 3 |
+| dead | 498 s, 6.00 | 488 s, 5.88 | 507 s, 6.10 | 3 |
+| startup | 83 s, 1.00 | 93 s, 1.12 | 87 s, 1.04 | 3, and 20 seeds at typical of 66 to 82 s (1469 s, 17.68) |
+| tuning | 175 s, 2.11 | 190 s, 2.29 | 152 s, 1.83 | 3 |
+| wrongmode | 60 s, 0.72 | 71 s, 0.86 | 66 s, 0.80 | 3 |
+| order | 40 s, 0.48 | 48 s, 0.58 | 50 s, 0.61 | 3, and 3 more for the planted fault (39 to 53 s, 137 s in all) |
+| model | 71 s, 0.85 | 80 s, 0.96 | 75 s, 0.90 | 3, and 3 more for the planted fault (70 to 89 s, 241 s in all) |
+| supply | 82 s, 0.99 | | | 1 |
 | powerdown | | | 2 s, 0.02 | 1 |
-| noise | 15 s, 0.13 | 24 s, 0.22 | 24 s, 0.22 | 3 |
-| logic (Icarus, wall) | 19 s, 0.17 | | | 1, and 1 more for the planted fault (18 s) |
-| flow (OpenROAD, wall) | 68 s, 0.63 | | | 1 |
-| core (drawn core alone) | 26 s, 0.24 | 31 s, 0.29 | 30 s, 0.28 | 3 (`signoff/qvco_core.toml`) |
-| squarer (wall) | 8 s, 0.07 | 6 s, 0.06 | 10 s, 0.09 | 3 |
-| divider (wall) | 46 s, 0.42 | 48 s, 0.44 | 53 s, 0.49 | 3 |
-| sampler (wall) | 8 s, 0.07 | 6 s, 0.05 | 6 s, 0.05 | 3 |
-| sampler_window (wall) | | 26 s, 0.24 | | 1, at the row's corner |
+| noise | 15 s, 0.18 | 22 s, 0.26 | 20 s, 0.25 | 3 |
+| logic (Icarus, CPU) | 18 s, 0.22 | | | 1, and 1 more for the planted fault (17 s) |
+| flow (OpenROAD, CPU) | 62 s, 0.75 | | | 1 |
+| core (drawn core alone) | 22 s, 0.27 | 28 s, 0.33 | 27 s, 0.33 | 3 (`signoff/qvco_core.toml`) |
+| squarer (wall) | 6 s, 0.07 | 6 s, 0.08 | 7 s, 0.08 | 3 |
+| divider (wall) | 42 s, 0.50 | 41 s, 0.49 | 40 s, 0.48 | 3 |
+| sampler (wall) | 5 s, 0.06 | 5 s, 0.06 | 5 s, 0.06 | 3 |
+| sampler_window (wall) | | 18 s, 0.21 | | 1, at the row's corner |
 | varactor | no row uses it, so signoff does not run it in CI (`make varactor`) | | | 0 |
 | isf (`make isf`, units of its own start-up run, 81.1 s) | 4129 s, 50.9 | 4854 s, 59.8 | 4581 s, 56.5 | 0, and 4449 s, 54.8 on the schematic at typical |
 
-All the benches and fault reruns together took 7,801 CPU s (6,995 s of the
-macro's benches, 398 s of fault reruns, 87 s of the drawn core's bench and
-321 s of deck, logic and flow wall time), 71.9 units, against the aim of 70
-units, and no run took more than 5.7 units against the aim of 12. The whole
-`.ci/run` took 23.2 minutes on 8 cores (02:29:18 to 02:52:30 UTC). The same
-benches read 84.5 units of a 79.2 s unit in the run of commit 65ecf74 an hour
-earlier, so a total in units moves by about 15% with the machine's state, as
-noted above. The aim in units is missed, as `signoff/pending` records
-(`whole_cpu_time`). The 20 start-up seeds that the mismatch rows need are 15
-units, and the whole and dead benches, whose live test mode must count over
-16 cycles of the 5 MHz reference, about 33. The start-up bench now also reads
-both modes' growth rates (two 50 ns runs), and the noise bench runs at every
-corner for the stretch row's corner figures. The cuts of earlier work are in
-the design notes, sections 3.26 to 3.41. The `isf` bench runs outside CI
-(`make isf`), and its costs are in units of its own start-up run, which ran
-beside it.
+All the benches and fault reruns together took 6,639 s (5,911 CPU s of the
+macro's benches, 395 CPU s of fault reruns, 77 CPU s of the drawn core's
+bench, and 255 s of deck wall time and logic and flow CPU time), 79.9 units,
+against the aim of 70 units, and no run took more than 6.3 units (whole at
+fast_hot) against the aim of 12. The whole `.ci/run` took 19.9 minutes on 8
+cores (20:24:52 to 20:44:46 UTC, 111.8 CPU minutes of user time). The same
+benches read 71.9 units of a 108.5 s unit in the run of commit b6907bb and
+84.9 units of a 76.4 s unit in the run of commit b24e672, so a total in units
+moves by about 15% with the machine's state, as noted above. The aim in units
+is missed, as `signoff/pending` records (`whole_cpu_time`). The 20 start-up
+seeds that the mismatch rows need are 18 units, and the whole and dead
+benches, whose live test mode must count over 16 cycles of the 5 MHz
+reference, about 36. The start-up bench also reads both modes' growth rates
+(two 50 ns runs), and the noise bench runs at every corner for the stretch
+row's corner figures. The cuts of earlier work are in the design notes,
+sections 3.26 to 3.41. The `isf` bench runs outside CI (`make isf`), and its
+costs are in units of its own start-up run, which ran beside it.
